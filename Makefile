@@ -1,0 +1,53 @@
+#------------------------------------------------------------------------------
+# Makefile  tsens simulations, tests and sign-off
+#------------------------------------------------------------------------------
+PYTHON  ?= python3
+export TSENS_PYTHON := $(PYTHON)
+CONFIG  := signoff/tsens.toml
+
+.PHONY: all sim master check test signoff extras cases clean
+
+all: check
+
+# converter at typical over -40 to 100 C, f against T and its plot
+sim:
+	mkdir -p build
+	signoff sim $(CONFIG) sweep --corner typical
+	$(PYTHON) -m tsens.plot sweep build/sweep.csv doc/figures/frequency_vs_temperature.png
+
+# master curve, fitted to the typical sweep; both are committed
+master: build/sweep.csv
+	cp build/sweep.csv tsens/master_sweep.csv
+	$(PYTHON) -m tsens.bench master --sweep tsens/master_sweep.csv
+
+build/sweep.csv:
+	$(MAKE) sim
+
+# raw-file test cases, committed with their generator
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; FAIL and ERROR stop make
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config | tee build/signoff.log; \
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# benches that carry no row: VCAP leakage at fast_hot, a missing and a
+# sagging reference, and the V_REF rejection that shows the ratiometric design
+extras:
+	signoff sim $(CONFIG) leakage --corner fast_hot --out build/extra_leakage
+	signoff sim $(CONFIG) reference --corner typical --out build/extra_reference
+	signoff sim $(CONFIG) rejection --corner typical --out build/extra_rejection
+
+check: test
+	mkdir -p build
+	$(MAKE) extras
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* power.sp  supply power while running, nominal code
+
+.include $ROOT/blocks/igen.spice
+.include $ROOT/blocks/tsens.spice
+
+*------------------------------------------------------------------------------
+* supply, enable, reference, nominal code 58
+*------------------------------------------------------------------------------
+vdd   vdd   0     pwl(0 0 1u {vdd})
+ven   en0   0     pwl(0 0 3u 0 3.002u {vdd})
+ren   en0   en    1k
+vref  vr0   0     {vref}
+rref  vr0   vref  20k
+vt6   t6    0     0
+vt5   t5    0     {vdd}
+vt4   t4    0     {vdd}
+vt3   t3    0     {vdd}
+vt2   t2    0     0
+vt1   t1    0     {vdd}
+vt0   t0    0     0
+
+xdut  vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 fout  tsens
+cout  fout  0     50f
+
+.control
+set num_threads=1
+save v(fout) v(vdd) i(vdd)
+tran 5n 200u 0 20n
+
+* average over 20 whole periods after the loop has settled
+meas tran vsupply find v(vdd) at=2u
+let half = vsupply/2
+meas tran t0 when v(fout)=$&half rise=1 td=83u
+meas tran t1 when v(fout)=$&half rise=21 td=83u
+meas tran iavg avg i(vdd) from=t0 to=t1
+let idd_ua = -iavg*1e6
+let power_uw = idd_ua*vsupply
+print idd_ua power_uw
+.endc
+.end

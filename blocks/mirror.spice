@@ -1,0 +1,91 @@
+*------------------------------------------------------------------------------
+* mirror.spice  cascoded trim mirror and bias legs
+*------------------------------------------------------------------------------
+.subckt mirror VDD VSS VX EN ENB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IOUT IDUMP IBC IBO
+
+* Every copy of the reference current is built from one unit cell, 0.4u/30u
+* at 3.5 nA (gm/Id 19, sigma 1.2 %), and its cascode 0.4u/2u, so master,
+* base and legs keep one current density and one V_SD over temperature.
+
+* master, diode through its cascode
+xmm   nm    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=576  ; 2.0 uA of V_A/R
+xmc   VX    VC    nm   VDD  sg13_lv_pmos w=0.4u l=2u  m=576
+
+* base leg, always on
+xbu   nb    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=169  ; 3 % spare at both trim ends
+xbc   IOUT  VC    nb   VDD  sg13_lv_pmos w=0.4u l=2u  m=169
+
+* binary legs
+xu6   n6    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=64
+xc6   d6    VC    n6   VDD  sg13_lv_pmos w=0.4u l=2u  m=64
+xu5   n5    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=32
+xc5   d5    VC    n5   VDD  sg13_lv_pmos w=0.4u l=2u  m=32
+xu4   n4    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=16
+xc4   d4    VC    n4   VDD  sg13_lv_pmos w=0.4u l=2u  m=16
+xu3   n3    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=8
+xc3   d3    VC    n3   VDD  sg13_lv_pmos w=0.4u l=2u  m=8
+xu2   n2    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=4
+xc2   d2    VC    n2   VDD  sg13_lv_pmos w=0.4u l=2u  m=4
+xu1   n1    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=2
+xc1   d1    VC    n1   VDD  sg13_lv_pmos w=0.4u l=2u  m=2
+xu0   n0    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=1
+xc0   d0    VC    n0   VDD  sg13_lv_pmos w=0.4u l=2u  m=1
+
+* steering switches
+* NMOS, because a PMOS with its source near the 0 V ramp start would be off.
+* A leg that is not selected runs into IDUMP, so its cascode never saturates
+* out and its drain never floats onto VCAP.
+xs6   d6    TRIM6  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u  ; shortest L leaks least at fast_hot
+xd6   d6    tb6    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xs5   d5    TRIM5  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
+xd5   d5    tb5    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xs4   d4    TRIM4  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
+xd4   d4    tb4    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xs3   d3    TRIM3  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
+xd3   d3    tb3    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xs2   d2    TRIM2  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
+xd2   d2    tb2    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xs1   d1    TRIM1  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
+xd1   d1    tb1    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xs0   d0    TRIM0  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
+xd0   d0    tb0    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* trim inverters
+xip6  tb6  TRIM6  VDD  VDD  sg13_lv_pmos w=0.3u l=1u      ; long PMOS, 0.1 nA off at fast_hot
+xin6  tb6  TRIM6  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xip5  tb5  TRIM5  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
+xin5  tb5  TRIM5  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xip4  tb4  TRIM4  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
+xin4  tb4  TRIM4  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xip3  tb3  TRIM3  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
+xin3  tb3  TRIM3  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xip2  tb2  TRIM2  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
+xin2  tb2  TRIM2  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xip1  tb1  TRIM1  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
+xin1  tb1  TRIM1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xip0  tb0  TRIM0  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
+xin0  tb0  TRIM0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* dump load
+xdl   IDUMP IDUMP VSS  VSS  sg13_lv_nmos w=2u l=1u        ; 0.2 V at 0.2 uA, near mid-ramp
+
+* cascode bias
+* The feed leg has no cascode, so VC comes up from the master's gate alone
+* and the cascodes cannot hold the loop at zero current.
+xbf   nbias VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=16   ; 56 nA
+xbn   nbias nbias VSS  VSS  sg13_lv_nmos w=1u   l=4u
+xbs   VC    nbias VSS  VSS  sg13_lv_nmos w=1u   l=4u
+xbd   VC    VC    VDD  VDD  sg13_lv_pmos w=0.4u l=20u           ; V_SG = unit V_SD + cascode V_SG
+
+* comparator and one-shot bias legs
+xcu   ncb   VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=43   ; 150 nA
+xcc   IBC   VC    ncb  VDD  sg13_lv_pmos w=0.4u l=2u  m=43
+xou   nob   VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=57   ; 200 nA, ratiometric pulse
+xoc   IBO   VC    nob  VDD  sg13_lv_pmos w=0.4u l=2u  m=57
+
+* power-down
+xpx   VX    EN    VDD  VDD  sg13_lv_pmos w=0.5u l=0.5u
+xpc   VC    EN    VDD  VDD  sg13_lv_pmos w=0.5u l=0.5u
+xpn   nbias ENB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+.ends mirror

@@ -1,0 +1,96 @@
+*------------------------------------------------------------------------------
+* oneshot.spice  reset one-shot and reference detector
+*------------------------------------------------------------------------------
+.subckt oneshot VDD VSS IN IB VREF EN RST FOUT
+
+* enable and switched logic supply
+* The logic runs from vddl, which the header cuts while EN is low. Then only
+* the header, the enable inverter, the output gates and the long current
+* sources, all off or stacked, stay across VDD.
+xm1   enb    EN     VDD   VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; 0.5 um: low off-current at fast_hot
+xm2   enb    EN     s1    VSS  sg13_lv_nmos w=0.15u l=0.13u  ; stacked pair, off while EN is low
+xm3   s1     EN     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
+xm4   vddl   enb    VDD   VDD  sg13_lv_pmos w=2u    l=1u     ; 0.6 nA off at fast_hot
+xc2   vddl   VSS    cap_cmim w=6u l=6u                      ; 55 fF, keeps the dip on an edge under 0.2 V
+
+* reference detector, refx high while VREF is missing
+* The threshold is the V_GS of xm6 at the current of the long pull-up xm5.
+xm5   refx   enb    VDD   VDD  sg13_lv_pmos w=0.15u l=100u   ; 45 to 67 nA over corners, gated by EN
+xm6   refx   VREF   VSS   VSS  sg13_lv_nmos w=1u    l=8u     ; threshold 0.12 to 0.30 V, leakage at 0 V well under xm5
+xm7   refok  refx   vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up, low leakage
+xm8   refok  refx   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down, minimum
+
+* nok = !(EN & refok)
+xm9   nok    EN     vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm10  nok    refok  vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm11  nok    EN     s2    VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm12  s2     refok  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+
+* arm latch, set while IN is low, cleared by q
+xm13  arm    IN     vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm14  arm    armb   vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm15  arm    IN     s3    VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm16  s3     armb   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm17  armb   arm    vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm18  armb   qb     vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm19  armb   arm    s4    VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm20  s4     qb     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+
+* pulse latch, set by IN & arm, cleared by done or nok
+xm21  s5     IN     vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm22  s5     arm    vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm23  qn     q      s5    VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm24  qn     IN     s6    VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; stacked set path, 2x width
+xm25  s6     arm    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; stacked set path, 2x width
+xm26  qn     q      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm27  s7     nok    vddl  VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm28  s8     done   s7    VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm29  q      qn     s8    VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm30  q      done   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm31  q      nok    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm32  q      qn     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm33  qb     q      vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm34  qb     q      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; drives five gates
+
+* timing capacitor on IB, released while q is high
+* IB charges it directly: no mirror current and no mirror error.
+xc1   IB     VSS    cap_cmim w=7.2u l=7.2u                    ; 79 fF, 175 ns pulse at 200 nA with the pin parasitics
+xm35  IB     qb     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; holds IB under 1 mV while idle
+
+* crossing detector, biased only while q is high
+xm36  ptail  enb    VDD   VDD  sg13_lv_pmos w=0.5u  l=5u     ; tail 1.2 to 2.8 uA, gate on enb to avoid a kick
+xm37  tail   qb     ptail VDD  sg13_lv_pmos w=0.3u  l=0.18u  ; tail switch, small gate charge
+xm38  dg     IB     tail  VDD  sg13_lv_pmos w=2u    l=1u     ; offset sigma 5 mV with xm40, xm41
+xm39  det    VREF   tail  VDD  sg13_lv_pmos w=2u    l=1u     ; matched to xm38
+xm40  dg     dg     VSS   VSS  sg13_lv_nmos w=1u    l=2u     ; area for matching, short enough for speed
+xm41  det    dg     VSS   VSS  sg13_lv_nmos w=1u    l=2u     ; matched to xm40
+xm42  det    qb     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; holds det low while idle
+xm43  pload  enb    VDD   VDD  sg13_lv_pmos w=0.3u  l=10u    ; second stage load, about 1 uA
+xm44  det2   qb     pload VDD  sg13_lv_pmos w=0.3u  l=0.18u  ; load switch
+xm45  det2   det    s9    VSS  sg13_lv_nmos w=0.3u  l=0.5u   ; trips near the balance level of det
+xm46  s9     q      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; cuts the 0.5 um leakage while idle
+xm47  det2   q      vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; holds det2 high while idle
+xm48  done   det2   vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm49  done   det2   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+
+* RST = IN | q | nok, forced high while EN is low
+xm50  s10    nok    vddl  VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm51  s11    IN     s10   VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm52  rstb   q      s11   VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm53  rstb   IN     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; fast IN to RST path
+xm54  rstb   q      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm55  rstb   nok    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm56  RST    rstb   VDD   VDD  sg13_lv_pmos w=1u    l=0.18u  ; 40 fF load in under 1 ns
+xm57  RST    EN     VDD   VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; holds RST high while EN is low
+xm58  RST    rstb   s12   VSS  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked pair, 2x width
+xm59  s12    EN     VSS   VSS  sg13_lv_nmos w=0.6u  l=0.13u  ; stacked pair, 2x width
+
+* FOUT = q & EN
+xm60  foutb  q      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
+xm61  foutb  EN     VDD   VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; holds FOUT low while EN is low
+xm62  foutb  q      s13   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; stacked pair, 2x width
+xm63  s13    EN     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; stacked pair, 2x width
+xm64  s14    foutb  VDD   VDD  sg13_lv_pmos w=1u    l=0.5u   ; stacked pair, drives 50 fF, low off-current
+xm65  FOUT   foutb  s14   VDD  sg13_lv_pmos w=1u    l=0.5u   ; stacked pair
+xm66  FOUT   foutb  VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; drives 50 fF
+.ends oneshot

@@ -1,0 +1,164 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. Each finding below is a failing case that they
+worked through by hand. The table gives its severity, the fix taken into the
+design (or the reason for none), and the test or run that covers it.
+
+1 Findings of the first review
+------------------------------
+
+The first review found seven serious and ten minor faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim search predicts the code from f proportional to k, ignores
+       t_d, and lands one or two codes low at slow_cold, below 199.4 kHz.
+     - serious
+     - The search fits T = A/(B + code) + t_d to two readings, steps until
+       the error changes sign and keeps the nearest code.
+     - trim bench at every corner; unit test on a synthetic T(code) whose
+       proportional prediction misses
+   * - S2
+     - The design centre leaves out t_d and the capacitance on VCAP, so the
+       nominal code misses 194 kHz at typical and slow_cold runs out of codes.
+     - serious
+     - The capacitor is sized with the measured t_d and the VCAP loads, RST
+       clamps the comparator's inner nodes, and base and nominal code are set
+       from the first typical run.
+     - osc bench at typical; trim codes printed at every corner
+   * - S3
+     - A fast reset switch leaks 3 to 50 nA at fast_hot, and floating off legs
+       add code-dependent leakage of the other sign.
+     - serious
+     - The reset switch is two short NMOS in series, the reset pulse lasts at
+       least 100 ns, and off legs are steered to a dump node near mid-ramp.
+     - leakage bench at fast_hot; temperature_error at fast_hot
+   * - S4
+     - The OTA drives every gate of the array, and the pass device's gain puts
+       the Miller zero on the crossover.
+     - serious
+     - The OTA drives only the pass device. A diode master (through its
+       cascode) feeds the array. The Miller zero is nulled by a resistor.
+     - loop bench with the whole array on VX; startup bench
+   * - S5
+     - Frequency windows opened before the loop had settled read low alike at
+       every code.
+     - serious
+     - Windows open 80 us after EN, when V_A is within 0.01 % at every corner,
+       and each window's two halves must agree within 0.01 %.
+     - half-window figures of every frequency bench, which fail the run
+   * - S6
+     - A missing reference gives a random count.
+     - serious
+     - A reference detector holds RST high and FOUT low below about 0.2 V.
+       The readout refuses OVERFLOW and counts outside the valid range.
+     - reference bench at 0 V and 0.2 V; readout unit tests
+   * - S7
+     - The CPU plan undercounts the runs and the longest run.
+     - serious
+     - TRIM is stepped inside one transient, windows are 21 periods, and each
+       command bench prints its CPU seconds.
+     - cpu_s figure of every command bench
+   * - M1
+     - VDD-referred delays grow 20 % over the supply range.
+     - minor
+     - The one-shot is timed by a current from the loop against V_REF.
+     - supply bench
+   * - M2
+     - The 27 C reading is quantised to 1 in 4,000.
+     - minor
+     - The stored reading is the mean of four counts.
+     - readout unit test; quantization row not built yet
+   * - M3
+     - A systematic offset between master and legs drifts k with temperature.
+     - minor
+     - Master, base, legs and bias legs are one unit cell, cascoded to a
+       common V_SD.
+     - tempco bench
+   * - M4
+     - The MSB carry's 3-sigma step is 1.41 LSB at a unit sigma of 1.2 %.
+     - minor
+     - Unit 0.4u/30u, 1.2 % sigma (devices bench gm/Id with the kit's
+       mismatch figures).
+     - frequency_trimmed_mismatch, 20 samples
+   * - M5
+     - 100 to 150 fF on VCAP is 1 to 1.5 % of C.
+     - minor
+     - The model will take C from the loaded ramp.
+     - not built yet (model)
+   * - M6
+     - The FOUT width cannot stay within 15 to 30 ns.
+     - minor
+     - FOUT is the reset pulse itself, timed by R·C, 107 to 271 ns.
+     - oneshot bench
+   * - M7
+     - A start-up bench that starts from an EN-high operating point proves
+       nothing.
+     - minor
+     - The startup bench starts every node at 0 V, with a supply ramp and
+       with an EN edge after 30 us of EN low.
+     - startup bench
+   * - M8
+     - The FOUT toggle flip-flop needs its own clock in the SDC.
+     - minor
+     - To be taken into the counter's constraints.
+     - not built yet (counter)
+   * - M9
+     - A cascoded comparator tail needs 1.26 V at slow_cold.
+     - minor
+     - The comparator tail is not cascoded.
+     - comp bench at slow_cold
+   * - M10
+     - Settling VG to 0.1 % within 1 us is neither possible nor needed.
+     - minor
+     - Dropped from the plan.
+     - none needed
+
+2 Findings of the second review
+-------------------------------
+
+A second reading of the plan, also by hand, gave two more cases. Each was
+run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold the master and the pass device stack two V_SG below
+       1.08 V. With 0.58 V and 0.55 V allowed, VG would sit below ground.
+     - serious for the plan
+     - The kit's devices are lower than the plan assumed: at slow_cold the
+       master unit needs 464 mV and the pass device 420 mV (devices bench),
+       so V_SG,M + V_SG,P + 50 mV is 934 mV. The pass device's 25 kohm of
+       source degeneration takes 50 mV of that margin, and VG sits at
+       100 mV at slow_cold, -40 C (loop bench).
+     - goal loop.vg_mv at least 80 mV (4 kT/q at -40 C) at every corner
+   * - R2
+     - A 2 % trim spare at the corners is less than the 3 % allowed for
+       offsets, and no row sees it, because the corner runs have no
+       mismatch and the mismatch row runs at typical.
+     - serious
+     - The base leg is 169 units and C 9.53 pF, so the trim at 27 C picks
+       code 5 at fast_hot and 118 at slow_cold, 2.96 % and 3.14 % from the
+       ends (trim bench). One code is 0.57 % there, so 3 % at both ends
+       cannot be had exactly. The untrimmed spread over mismatch is wider
+       than 3 %, because the comparator's offset sigma is about 10 mV and
+       the OTA's 2.8 mV. Still open.
+     - goal trim.spare_pct at least 3 %, on the pending list; a mismatch
+       trim at slow_cold and fast_hot is not recorded yet

@@ -1,0 +1,172 @@
+# -----------------------------------------------------------------------------
+# bench.py  command benches: trim, tempco, supply, rejection, sweep
+# -----------------------------------------------------------------------------
+"""Command benches of the converter, run by signoff at each corner.
+
+Each prints its figures as 'name = value' lines and exits non-zero when a
+simulation or a measurement fails.
+"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tsens import readout, spice, trim
+
+BASE = 169                   # base leg, units
+NOMINAL = 58                 # nominal code
+TARGET_HZ = 200e3
+FIT_WINDOW = 55e-6           # 8 periods down to 145 kHz, for the two fit readings
+WINDOW = 113e-6              # 21 periods down to 186 kHz, near the trimmed code
+WIDE_WINDOW = 135e-6         # 21 periods down to 156 kHz, over temperature
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+TEMPERATURES = (-40.0, -20.0, 0.0, 50.0, 75.0, 100.0)
+SWEEP = (-40.0, -20.0, 0.0, 27.0, 50.0, 75.0, 100.0)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """Trim search at 27 C and 1.2 V, TRIM stepped inside each transient."""
+    calls = []
+    seen = {}
+
+    def measure(codes):
+        calls.append(codes)
+        if len(calls) == 1:
+            # The two fit readings need only 0.05 %, so they take short windows.
+            window, minimum = FIT_WINDOW, 8
+        else:
+            (c0, f0), (c1, f1) = list(seen.items())[:2]   # the fit readings
+            a, dead_time = trim.fit_period(c0, 1 / f0, c1, 1 / f1, BASE)
+            slowest = min(1 / (a / (BASE + code) + dead_time) for code in codes)
+            window, minimum = max(WINDOW, 21.5 / (0.98 * slowest)), 20
+        windows = spice.measure(corner, list(codes), window, f"trim{len(calls)}",
+                                temp=temp, vdd=vdd, minimum_periods=minimum)
+        for code, result in zip(codes, windows):
+            seen.setdefault(code, result.f_hz)
+            measure.windows[code] = result
+        return [result.f_hz for result in windows]
+
+    measure.windows = {}
+    result = trim.search(measure, BASE, NOMINAL, TARGET_HZ)
+    return result, measure.windows[result.code]
+
+
+def print_trim(result, window):
+    figure("f_khz", result.f_hz / 1e3)
+    figure("f_first_half_khz", window.first_half_hz / 1e3)
+    figure("f_second_half_khz", window.second_half_hz / 1e3)
+    figure("f_untrimmed_khz", result.f_untrimmed_hz / 1e3)
+    figure("code", result.code)
+    figure("residual_pct", result.residual_pct)
+    figure("in_range", int(result.in_range))
+    units = BASE + result.code
+    figure("spare_pct", 100 * min(units / BASE, (BASE + trim.CODES[-1]) / units) - 100)
+
+
+def run_trim(corner):
+    result, window = trimmed(corner)
+    print_trim(result, window)
+
+
+def run_tempco(corner):
+    curve = readout.load()
+    result, window = trimmed(corner)
+    print_trim(result, window)
+    reads, trues = [TRIM_TEMP], [TRIM_TEMP]
+    for temp in TEMPERATURES:
+        (at,) = spice.measure(corner, [result.code], WIDE_WINDOW, f"t{temp:+.0f}",
+                              temp=temp, vdd=TRIM_VDD)
+        read = float(curve.temperature(at.f_hz / result.f_hz))
+        figure(f"f_{temp:+.0f}_khz".replace("+", "p").replace("-", "m"), at.f_hz / 1e3)
+        figure(f"read_{temp:+.0f}_c".replace("+", "p").replace("-", "m"), read)
+        reads.append(read)
+        trues.append(temp)
+    error, index = readout.worst_error(reads, trues)
+    figure("error_c", error)
+    figure("worst_at_c", trues[index])
+
+
+def run_supply(corner):
+    result, window = trimmed(corner)
+    print_trim(result, window)
+    values = {TRIM_VDD: result.f_hz}
+    for vdd in (1.08, 1.32):
+        (at,) = spice.measure(corner, [result.code], WINDOW, f"vdd{vdd:.2f}",
+                              temp=TRIM_TEMP, vdd=vdd)
+        values[vdd] = at.f_hz
+        figure(f"f_{int(round(vdd * 100))}_khz", at.f_hz / 1e3)
+    figure("change_pct", 100 * (max(values.values()) - min(values.values())) / values[TRIM_VDD])
+
+
+def run_rejection(corner):
+    values = {}
+    for scale in (0.95, 1.0, 1.05):
+        (at,) = spice.measure(corner, [NOMINAL], WINDOW, f"vref{scale:.2f}",
+                              vref=round(corner.vref * scale, 6))
+        values[scale] = at.f_hz
+        figure(f"f_vref_{int(round(scale * 100))}_khz", at.f_hz / 1e3)
+    figure("vref_change_pct", 100 * (values[1.05] - values[0.95]) / values[1.0])
+
+
+def run_sweep(corner, output):
+    rows = []
+    for temp in SWEEP:
+        (at,) = spice.measure(corner, [NOMINAL], WIDE_WINDOW, f"s{temp:+.0f}", temp=temp)
+        rows.append((temp, at.f_hz))
+        figure(f"f_{temp:+.0f}_khz".replace("+", "p").replace("-", "m"), at.f_hz / 1e3)
+    if output:
+        with open(output, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["corner", corner.name, "code", NOMINAL])
+            writer.writerow(["temp_c", "f_hz"])
+            writer.writerows(rows)
+
+
+def run_master(sweep, curve_file):
+    """Fit the master curve to a sweep written by run_sweep."""
+    with open(sweep) as handle:
+        lines = list(csv.reader(handle))
+    if len(lines) < 3 or lines[1] != ["temp_c", "f_hz"]:
+        raise readout.ReadoutError(f"{sweep}: not a sweep file")
+    data = np.array(lines[2:], dtype=float)
+    curve = readout.fit(data[:, 0], data[:, 1], source=f"{sweep}, {lines[0][1]} corner, code {lines[0][3]}")
+    readout.save(curve, curve_file)
+    read = curve.temperature(data[:, 1] / data[data[:, 0] == 27.0, 1][0])
+    figure("fit_error_c", float(np.max(np.abs(read - data[:, 0]))))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["trim", "tempco", "supply", "rejection", "sweep", "master"])
+    parser.add_argument("--output", help="sweep: CSV file to write")
+    parser.add_argument("--sweep", default="build/sweep.csv", help="master: sweep CSV to fit")
+    parser.add_argument("--curve", default=str(readout.CURVE_FILE), help="master: curve file")
+    arguments = parser.parse_args(argv)
+    start = spice.cpu_seconds()
+    try:
+        if arguments.bench == "master":
+            run_master(arguments.sweep, arguments.curve)
+            return 0
+        corner = spice.corner_from_environment()
+        if arguments.bench == "sweep":
+            run_sweep(corner, arguments.output)
+        else:
+            {"trim": run_trim, "tempco": run_tempco, "supply": run_supply,
+             "rejection": run_rejection}[arguments.bench](corner)
+    except (spice.SimulationError, trim.TrimError, readout.ReadoutError) as error:
+        print(f"{arguments.bench} failed: {error}", file=sys.stderr)
+        return 1
+    figure("cpu_s", spice.cpu_seconds() - start)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

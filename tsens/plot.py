@@ -1,0 +1,42 @@
+# -----------------------------------------------------------------------------
+# plot.py  datasheet figures from bench outputs
+# -----------------------------------------------------------------------------
+"""Small PNG plots for the datasheet (python3 -m tsens.plot sweep IN OUT)."""
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def sweep(source, target):
+    with open(source) as handle:
+        lines = list(csv.reader(handle))
+    corner, code = lines[0][1], lines[0][3]
+    temperatures = [float(row[0]) for row in lines[2:]]
+    frequencies = [float(row[1]) / 1e3 for row in lines[2:]]
+    for temp, f in zip(temperatures, frequencies):
+        print(f"{temp:6.1f} C  {f:8.3f} kHz")
+    figure, axis = plt.subplots(figsize=(4.5, 3.0), dpi=100)
+    axis.plot(temperatures, frequencies, "o-", color="tab:blue")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("FOUT frequency (kHz)")
+    axis.set_title(f"make sim: transistors, {corner}, code {code}", fontsize=9)
+    axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main(argv):
+    if len(argv) != 4 or argv[1] != "sweep":
+        print("usage: python3 -m tsens.plot sweep SWEEP.csv OUT.png", file=sys.stderr)
+        return 2
+    sweep(argv[2], argv[3])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
