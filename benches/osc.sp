@@ -25,7 +25,7 @@ cout  fout  0     50f
 .control
 set num_threads=1
 save v(fout) v(xdut.xigen.va) v(vdd)
-tran 5n 270u 0 20n
+tran 5n 270u 0 100n
 
 * The window opens 80 us after EN, when V_A is within 0.01 % at every corner
 * (startup bench), and spans 20 periods counted on FOUT.

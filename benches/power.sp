@@ -25,7 +25,7 @@ cout  fout  0     50f
 .control
 set num_threads=1
 save v(fout) v(vdd) i(vdd)
-tran 5n 200u 0 20n
+tran 5n 200u 0 100n
 
 * average over 20 whole periods after the loop has settled
 meas tran vsupply find v(vdd) at=2u

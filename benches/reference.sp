@@ -29,7 +29,7 @@ co2   fout2 0     50f
 .control
 set num_threads=1
 save v(fout0) v(fout2) v(xd0.rst) v(xd2.rst)
-tran 5n 200u 0 20n
+tran 5n 200u 0 100n
 meas tran fout_max0 max v(fout0) from=90u to=200u
 meas tran fout_max2 max v(fout2) from=90u to=200u
 meas tran rst_min0 min v(xd0.rst) from=90u to=200u

@@ -114,7 +114,7 @@ cout  fout  0     50f
 .control
 set num_threads=1
 save v(fout) v(xdut.xigen.va)
-tran 5n {stop:.9g} 0 20n
+tran 5n {stop:.9g} 0 100n
 set filetype=binary
 write run.raw v(fout) v(xdut.xigen.va)
 .endc
