@@ -37,7 +37,42 @@ The table below is from the last whole `signoff run` of signoff/tsens.toml,
 on the schematic with estimated wire loads (the current generator is not
 drawn yet). Every figure is from transistors unless it says otherwise.
 
-RESULTS_TABLE
+Run: `signoff run signoff/tsens.toml` inside `make check`, by .ci/run on a
+clean clone of main at commit a73c38d, 2026-12-23. The commits after it
+changed only the pending list and this file, not a circuit or a bench. All
+figures are from the schematic with estimated wire loads.
+
+| Row | Limit | Worst (where) | Range over the runs | Status |
+|---|---|---|---|---|
+| temperature_error | ≤ 2.5 °C | 1.075 °C (fast_hot, at 100 °C) | 0.027 (typical) to 1.075 | met |
+| frequency_trimmed | 199.4 to 200.6 kHz | 200.33 kHz (typical) | 199.79 to 200.33; codes 5 (fast_hot), 58, 118 (slow_cold) | met |
+| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.48 kHz (typical, sample 19) | 199.48 to 200.40, 20 samples | met |
+| supply_change | ≤ 0.4 % | 0.203 % (slow_cold) | 0.133 to 0.203 | met |
+| power | ≤ 15 µW | 6.55 µW (typical) | | met |
+| disabled_current | ≤ 100 nA | 44.3 nA (fast_hot, 1.32 V, 100 °C) | | met |
+| oscillation_typical | 194 to 206 kHz | 200.33 kHz (typical, 27 °C) | | met |
+| oscillation_corners | 115 to 350 kHz | 130.44 kHz (slow_cold, 100 °C) | 130.44 to 325.5 | met |
+| loop_phase_margin | ≥ 50° | 53.4° (fast_hot, 100 °C) | 53.4 to 88.0 | met |
+| loop_startup | ≤ 100 µs | 55.3 µs (slow_cold, −40 °C) | 20.9 to 55.3 | met |
+| loop_headroom (project row) | ≥ 80 mV | 100.5 mV (slow_cold, −40 °C) | 100.5 to 800 | met |
+| trim_spare (project row) | ≥ 3 % | 2.96 % (fast_hot) | 2.96 to 30.4 | missed, pending |
+| temperature_error_stretch | ≤ 1.0 °C | 1.075 °C (fast_hot) | | missed, pending |
+| power_stretch | ≤ 6 µW | 6.55 µW (typical) | | missed, pending |
+| untrimmed_frequency | reported | 200.33 kHz (typical) | 160.31 to 257.56 | measured |
+| untrimmed_frequency_mismatch | reported | | 188.62 to 208.51, 20 samples | measured |
+| trim_residual | reported | 0.164 % (typical) | −0.106 to 0.164 | measured |
+| quantization_step, model_agreement | | | | not built, pending |
+| counter rows (bench, X/Z, setup, hold, route) | | | | not built, pending |
+| core_area | reported | | | igen not drawn |
+
+The same run's extra benches, which carry no row: V_CAP leakage at fast_hot,
+fast-corner code, 0.043 % of the 594 nA charging current on average and
+0.57 % at worst (switch leakage 0.84 nA); the reference bench at typical
+holds FOUT at 0 V and RST at 1.2 V for V_REF of 0 V and 0.2 V; V_REF
+rejection at typical: f is 200.27, 200.33 and 200.38 kHz at V_REF −5 %,
+nominal and +5 %, a change of 0.056 %. The command benches took 195 to
+293 s of CPU for a trim, 328 to 365 s for a supply run and 742 to 774 s
+for a temperature run; the whole of .ci/run took 27 minutes of wall time.
 
 The design values that the trim and the readout use are these.
 
@@ -49,6 +84,7 @@ The design values that the trim and the readout use are these.
 | Timing capacitor | 9.53 pF of cap_cmim |
 | R | rsil 0.5u x 14.3 mm, 200 kohm |
 | Reset pulse | about 175 ns at typical, 27 C, ratiometric |
+| Supply current by block | mirror with master and charging current 3.63 uA, OTA with its bias branch 1.25 uA, comparator 0.38 uA, one-shot 0.20 uA (a copy of the power bench with one supply a block, ngspice, typical, 27 C, 2026-12-23) |
 
 ## Set-up
 
