@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by readers who had only the
-requirements and the plan. Each finding below is a failing case that they
-worked through by hand. The table gives its severity, the fix taken into the
-design (or the reason for none), and the test or run that covers it.
+Each finding below is a failing case found by reading the plan against
+the requirements before design work, worked through on paper, without
+simulation. The table gives its severity, the fix taken into the design (or
+the reason for none), and the test or run that covers it.
 
 1 Findings of the first review
 ------------------------------
@@ -127,8 +127,8 @@ The first review found seven serious and ten minor faults.
 2 Findings of the second review
 -------------------------------
 
-A second reading of the plan, also by hand, gave two more cases. Each was
-run on the shortest bench that shows it.
+A second reading of the plan and the specification gave two more cases.
+Each was run on the shortest bench that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,8 @@ run on the shortest bench that shows it.
        so V_SG,M + V_SG,P + 50 mV is 934 mV. The pass device's 25 kohm of
        source degeneration takes 50 mV of that margin, and VG sits at
        100 mV at slow_cold, -40 C (loop bench).
-     - goal loop.vg_mv at least 80 mV (4 kT/q at -40 C) at every corner
+     - project row loop_headroom: loop.vg_mv at least 80 mV (4 kT/q at
+       -40 C) at -40 and 100 C at every corner
    * - R2
      - A 2 % trim spare at the corners is less than the 3 % allowed for
        offsets, and no row sees it, because the corner runs have no
@@ -160,5 +161,6 @@ run on the shortest bench that shows it.
        cannot be had exactly. The untrimmed spread over mismatch is wider
        than 3 %, because the comparator's offset sigma is about 10 mV and
        the OTA's 2.8 mV. Still open.
-     - goal trim.spare_pct at least 3 %, on the pending list; a mismatch
-       trim at slow_cold and fast_hot is not recorded yet
+     - project row trim_spare: trim.spare_pct at least 3 % at 27 C at
+       every corner, missed and on the pending list; a mismatch trim at
+       slow_cold and fast_hot is not recorded yet
