@@ -39,8 +39,9 @@ drawn yet). Every figure is from transistors unless it says otherwise.
 
 Run: `signoff run signoff/tsens.toml` inside `make check`, by .ci/run on a
 clean clone of main at commit a73c38d, 2026-12-23. The commits after it
-changed only the pending list and this file, not a circuit or a bench. All
-figures are from the schematic with estimated wire loads.
+changed only the pending list and the documents, not a circuit or a bench;
+the run at the commit that added this table gave the same figures and
+SIGNOFF OPEN. All figures are from the schematic with estimated wire loads.
 
 | Row | Limit | Worst (where) | Range over the runs | Status |
 |---|---|---|---|---|
