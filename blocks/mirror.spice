@@ -7,30 +7,34 @@
 * Every copy of the reference current is built from one unit cell, 0.4u/30u
 * at 3.5 nA (gm/Id 19, sigma 1.2 %), and its cascode 0.4u/2u, so master,
 * base and legs keep one current density and one V_SD over temperature.
+* A group is one device with its units as fingers (ng), never m: the kit
+* draws its width error once per instance and scales only the threshold
+* error with area, so m would give every group the 1 % width error of one
+* unit.
 
 * master, diode through its cascode
-xmm   nm    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=576  ; 2.0 uA of V_A/R
-xmc   VX    VC    nm   VDD  sg13_lv_pmos w=0.4u l=2u  m=576
+xmm   nm    VX    VDD  VDD  sg13_lv_pmos w=230.4u l=30u ng=576  ; 2.0 uA of V_A/R
+xmc   VX    VC    nm   VDD  sg13_lv_pmos w=230.4u l=2u  ng=576
 
 * base leg, always on
-xbu   nb    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=169  ; 3 % spare at both trim ends
-xbc   IOUT  VC    nb   VDD  sg13_lv_pmos w=0.4u l=2u  m=169
+xbu   nb    VX    VDD  VDD  sg13_lv_pmos w=66.8u  l=30u ng=167  ; 3.3 % spare at both trim ends
+xbc   IOUT  VC    nb   VDD  sg13_lv_pmos w=66.8u  l=2u  ng=167
 
 * binary legs
-xu6   n6    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=64
-xc6   d6    VC    n6   VDD  sg13_lv_pmos w=0.4u l=2u  m=64
-xu5   n5    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=32
-xc5   d5    VC    n5   VDD  sg13_lv_pmos w=0.4u l=2u  m=32
-xu4   n4    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=16
-xc4   d4    VC    n4   VDD  sg13_lv_pmos w=0.4u l=2u  m=16
-xu3   n3    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=8
-xc3   d3    VC    n3   VDD  sg13_lv_pmos w=0.4u l=2u  m=8
-xu2   n2    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=4
-xc2   d2    VC    n2   VDD  sg13_lv_pmos w=0.4u l=2u  m=4
-xu1   n1    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=2
-xc1   d1    VC    n1   VDD  sg13_lv_pmos w=0.4u l=2u  m=2
-xu0   n0    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=1
-xc0   d0    VC    n0   VDD  sg13_lv_pmos w=0.4u l=2u  m=1
+xu6   n6    VX    VDD  VDD  sg13_lv_pmos w=25.6u  l=30u ng=64
+xc6   d6    VC    n6   VDD  sg13_lv_pmos w=25.6u  l=2u  ng=64
+xu5   n5    VX    VDD  VDD  sg13_lv_pmos w=12.8u  l=30u ng=32
+xc5   d5    VC    n5   VDD  sg13_lv_pmos w=12.8u  l=2u  ng=32
+xu4   n4    VX    VDD  VDD  sg13_lv_pmos w=6.4u   l=30u ng=16
+xc4   d4    VC    n4   VDD  sg13_lv_pmos w=6.4u   l=2u  ng=16
+xu3   n3    VX    VDD  VDD  sg13_lv_pmos w=3.2u   l=30u ng=8
+xc3   d3    VC    n3   VDD  sg13_lv_pmos w=3.2u   l=2u  ng=8
+xu2   n2    VX    VDD  VDD  sg13_lv_pmos w=1.6u   l=30u ng=4
+xc2   d2    VC    n2   VDD  sg13_lv_pmos w=1.6u   l=2u  ng=4
+xu1   n1    VX    VDD  VDD  sg13_lv_pmos w=0.8u   l=30u ng=2
+xc1   d1    VC    n1   VDD  sg13_lv_pmos w=0.8u   l=2u  ng=2
+xu0   n0    VX    VDD  VDD  sg13_lv_pmos w=0.4u   l=30u ng=1
+xc0   d0    VC    n0   VDD  sg13_lv_pmos w=0.4u   l=2u  ng=1
 
 * steering switches
 * NMOS, because a PMOS with its source near the 0 V ramp start would be off.
@@ -73,16 +77,16 @@ xdl   IDUMP IDUMP VSS  VSS  sg13_lv_nmos w=2u l=1u        ; 0.2 V at 0.2 uA, nea
 * cascode bias
 * The feed leg has no cascode, so VC comes up from the master's gate alone
 * and the cascodes cannot hold the loop at zero current.
-xbf   nbias VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=16   ; 56 nA
+xbf   nbias VX    VDD  VDD  sg13_lv_pmos w=6.4u   l=30u ng=16   ; 56 nA
 xbn   nbias nbias VSS  VSS  sg13_lv_nmos w=1u   l=4u
 xbs   VC    nbias VSS  VSS  sg13_lv_nmos w=1u   l=4u
 xbd   VC    VC    VDD  VDD  sg13_lv_pmos w=0.4u l=20u           ; V_SG = unit V_SD + cascode V_SG
 
 * comparator and one-shot bias legs
-xcu   ncb   VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=43   ; 150 nA
-xcc   IBC   VC    ncb  VDD  sg13_lv_pmos w=0.4u l=2u  m=43
-xou   nob   VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u m=57   ; 200 nA, ratiometric pulse
-xoc   IBO   VC    nob  VDD  sg13_lv_pmos w=0.4u l=2u  m=57
+xcu   ncb   VX    VDD  VDD  sg13_lv_pmos w=17.2u  l=30u ng=43   ; 150 nA
+xcc   IBC   VC    ncb  VDD  sg13_lv_pmos w=17.2u  l=2u  ng=43
+xou   nob   VX    VDD  VDD  sg13_lv_pmos w=22.8u  l=30u ng=57   ; 200 nA, ratiometric pulse
+xoc   IBO   VC    nob  VDD  sg13_lv_pmos w=22.8u  l=2u  ng=57
 
 * power-down
 xpx   VX    EN    VDD  VDD  sg13_lv_pmos w=0.5u l=0.5u

@@ -73,12 +73,17 @@ xm47  det2   q      vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; holds det2 high w
 xm48  done   det2   vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up
 xm49  done   det2   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
 
-* RST = IN | q | nok, forced high while EN is low
+* RST = q | nok | (IN & armb), forced high while EN is low
+* The comparator level reaches RST only while the one-shot is not armed. An
+* armed trip must set the pulse latch first, so a slow comparator edge always
+* ends in a whole pulse and never in a partial reset that the pulse misses.
 xm50  s10    nok    vddl  VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
-xm51  s11    IN     s10   VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
+xm51  s11    IN     s10   VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; level path open while IN is low
+xm67  s11    armb   s10   VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; or while armed
 xm52  rstb   q      s11   VDD  sg13_lv_pmos w=0.6u  l=0.5u   ; three in series, 2x width
-xm53  rstb   IN     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; fast IN to RST path
-xm54  rstb   q      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
+xm53  rstb   IN     s15   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; level path, disarmed only
+xm68  s15    armb   VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xm54  rstb   q      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; pulse path, the usual reset
 xm55  rstb   nok    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down
 xm56  RST    rstb   VDD   VDD  sg13_lv_pmos w=1u    l=0.18u  ; 40 fF load in under 1 ns
 xm57  RST    EN     VDD   VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; holds RST high while EN is low

@@ -28,9 +28,9 @@ xrp   VX   vps  VSS  rhigh w=1u l=17u                      ; 25 kohm
 * state. With its own bias the OTA pulls VG down as soon as EN rises.
 xbs   nbn  ENB  VDD  VDD  sg13_lv_pmos w=0.15u l=50u      ; about 0.1 uA with its gate at 0 V
 xbn   nbn  nbn  VSS  VSS  sg13_lv_nmos w=1u l=4u
-xbm   vbp  nbn  nbe  VSS  sg13_lv_nmos w=1u l=4u m=4      ; 4 units, so vbp settles in 1 us
+xbm   vbp  nbn  nbe  VSS  sg13_lv_nmos w=4u l=4u ng=4     ; 4 units, so vbp settles in 1 us
 xbx   nbe  EN   VSS  VSS  sg13_lv_nmos w=1u l=0.13u       ; stacks the leakage when disabled
-xbd   vbp  vbp  VDD  VDD  sg13_lv_pmos w=1u l=8u m=4
+xbd   vbp  vbp  VDD  VDD  sg13_lv_pmos w=4u l=8u ng=4
 xbe   vbp  EN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.5u
 
 * OTA first stage
@@ -48,9 +48,9 @@ xl2   n1   n1d  VSS  VSS  sg13_lv_nmos w=2u l=40u
 xfn   n1   ENB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u     ; holds the second stage off
 
 * OTA second stage
-xo2   VG   n1   nsrc VSS  sg13_lv_nmos w=2u l=40u m=6     ; 6x the load, exact ratio for zero offset
+xo2   VG   n1   nsrc VSS  sg13_lv_nmos w=12u l=40u ng=6   ; 6x the load, exact ratio for zero offset
 xes   nsrc EN   VSS  VSS  sg13_lv_nmos w=2u l=0.13u       ; stacks the leakage when disabled
-xo7   VG   vbp  VDD  VDD  sg13_lv_pmos w=1u l=8u m=3      ; 3x the tail, exact ratio
+xo7   VG   vbp  VDD  VDD  sg13_lv_pmos w=3u l=8u ng=3     ; 3x the tail, exact ratio
 
 * compensation, zero nulled
 xcc   VG   ncz  cap_cmim w=32u l=32u                       ; 1.5 pF
