@@ -5,7 +5,7 @@ PYTHON  ?= python3
 export TSENS_PYTHON := $(PYTHON)
 CONFIG  := signoff/tsens.toml
 
-.PHONY: all sim master check test signoff extras cases clean
+.PHONY: all sim master check test signoff extras mismatch crossings cases clean
 
 all: check
 
@@ -38,11 +38,31 @@ signoff:
 	done
 
 # benches that carry no row: VCAP leakage at fast_hot, a missing and a
-# sagging reference, and the V_REF rejection that shows the ratiometric design
+# sagging reference, the V_REF rejection that shows the ratiometric design,
+# and the mirror's ratio and trim steps over 20 mismatch samples
 extras:
+	signoff sim $(CONFIG) mirror --corner typical --samples 20 --out build/extra_mirror
 	signoff sim $(CONFIG) leakage --corner fast_hot --out build/extra_leakage
 	signoff sim $(CONFIG) reference --corner typical --out build/extra_reference
 	signoff sim $(CONFIG) rejection --corner typical --out build/extra_rejection
+
+# Mismatch at the corners, outside CI: trims at slow_cold and fast_hot, and
+# the temperature error at typical, 10 samples each on a seed of their own.
+MISMATCH_SEED := 101
+mismatch:
+	signoff sim $(CONFIG) trim --corner slow_cold,fast_hot --samples 10 \
+	  --seed $(MISMATCH_SEED) --out build/mismatch/trim
+	signoff sim $(CONFIG) tempco --corner typical --samples 10 \
+	  --seed $(MISMATCH_SEED) --out build/mismatch/tempco
+
+# The shortest benches at the crossings of the specification's ranges,
+# outside CI. slow_cold is the sign-off corner of the same name.
+CROSSINGS := slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
+crossings:
+	signoff sim crossings/tsens.toml loop startup comp osc trim \
+	  --corner $(CROSSINGS) --out build/crossings/rows
+	signoff sim crossings/tsens.toml oneshot --corner $(CROSSINGS) \
+	  --at temp=-40,100 --out build/crossings/oneshot
 
 check: test
 	mkdir -p build

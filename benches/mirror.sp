@@ -13,55 +13,26 @@ iref  vx    0     2u
 vout  iout  0     0.2
 vbc   ibc   0     0.5
 vbo   ibo   0     0.3
-vt6   t6    0     0
-vt5   t5    0     0
-vt4   t4    0     0
-vt3   t3    0     0
-vt2   t2    0     0
-vt1   t1    0     0
-vt0   t0    0     0
+
+* code from one swept source, bit b high when floor(code/2^b) is odd
+vcode code  0     0
+bt6   t6    0     v = {vdd}*(floor(v(code)/64+1e-6) - 2*floor(v(code)/128+1e-6))
+bt5   t5    0     v = {vdd}*(floor(v(code)/32+1e-6) - 2*floor(v(code)/64+1e-6))
+bt4   t4    0     v = {vdd}*(floor(v(code)/16+1e-6) - 2*floor(v(code)/32+1e-6))
+bt3   t3    0     v = {vdd}*(floor(v(code)/8+1e-6) - 2*floor(v(code)/16+1e-6))
+bt2   t2    0     v = {vdd}*(floor(v(code)/4+1e-6) - 2*floor(v(code)/8+1e-6))
+bt1   t1    0     v = {vdd}*(floor(v(code)/2+1e-6) - 2*floor(v(code)/4+1e-6))
+bt0   t0    0     v = {vdd}*(floor(v(code)/1+1e-6) - 2*floor(v(code)/2+1e-6))
 
 xm    vdd 0 vx en enb t6 t5 t4 t3 t2 t1 t0 iout idump ibc ibo  mirror
 
-.csparam vdd_c={vdd}
 
 .control
 set num_threads=1
 
 * output current at every code
-* Each op makes a plot of its own, so its figure is carried back to the
-* const plot by a variable and the op plot is destroyed.
-setplot const
-let iout = vector(128)
-let code = 0
-while code lt 128
-  let level = vdd_c*(code%2)
-  alter vt0 dc = $&level
-  let level = vdd_c*(floor(code/2)%2)
-  alter vt1 dc = $&level
-  let level = vdd_c*(floor(code/4)%2)
-  alter vt2 dc = $&level
-  let level = vdd_c*(floor(code/8)%2)
-  alter vt3 dc = $&level
-  let level = vdd_c*(floor(code/16)%2)
-  alter vt4 dc = $&level
-  let level = vdd_c*(floor(code/32)%2)
-  alter vt5 dc = $&level
-  let level = vdd_c*(floor(code/64)%2)
-  alter vt6 dc = $&level
-  op
-  let value = i(vout)*1e9
-  let bias_c = i(vbc)*1e9
-  let bias_o = i(vbo)*1e9
-  set value = "$&value"
-  set bias_c = "$&bias_c"
-  set bias_o = "$&bias_o"
-  set run = $curplot
-  setplot const
-  let iout[code] = $value
-  destroy $run
-  let code = code + 1
-end
+dc vcode 0 127 1
+let iout = i(vout)*1e9
 
 * ratio at the nominal code and at the ends, against (167 + code)/576
 let k_nominal_err_pct = 100*(iout[58]/2000*576/225 - 1)
@@ -81,10 +52,15 @@ let step_min_lsb = vecmin(steps)
 let carry_63_lsb = steps[63]
 let carry_31_lsb = steps[31]
 let carry_95_lsb = steps[95]
-let ibc_na = $bias_c
-let ibo_na = $bias_o
+let ibc_na = i(vbc)[0]*1e9
+let ibo_na = i(vbo)[0]*1e9
+
+* saturation of the master's unit and of its cascode, code 0
+let vsd_unit_mv = (v(vdd)[0]-v(xm.nm)[0])*1e3
+let vsd_cascode_mv = (v(xm.nm)[0]-v(vx)[0])*1e3
+let vsd_unit_mismatch_mv = (v(xm.nm)[0]-v(xm.nb)[0])*1e3
 print k_nominal_err_pct k_zero_err_pct k_top_err_pct
 print step_max_lsb step_min_lsb carry_63_lsb carry_31_lsb carry_95_lsb
-print ibc_na ibo_na
+print ibc_na ibo_na vsd_unit_mv vsd_cascode_mv vsd_unit_mismatch_mv
 .endc
 .end

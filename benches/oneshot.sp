@@ -2,12 +2,6 @@ oneshot testbench
 *------------------------------------------------------------------------------
 * oneshot.sp  one-shot pulse, reset and reference detector
 *------------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../blocks/oneshot.spice
-.include ../blocks/ramp.spice
-.param vdd=1.2 vref=0.4
 .csparam vdd={vdd}
 .options method=gear reltol=1e-4
 

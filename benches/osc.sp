@@ -27,8 +27,9 @@ set num_threads=1
 save v(fout) v(xdut.xigen.va) v(vdd)
 tran 5n 270u 0 100n
 
-* The window opens 80 us after EN, when V_A is within 0.01 % at every corner
-* (startup bench), and spans 20 periods counted on FOUT.
+* The window opens 80 us after EN and spans 20 periods counted on FOUT.
+* halves_pct, the change between its two halves, is judged by a row, so an
+* unsettled window fails the bench.
 meas tran vsupply find v(vdd) at=2u
 let half = vsupply/2
 meas tran t0 when v(fout)=$&half rise=1 td=83u
@@ -42,11 +43,6 @@ let f_second_half_khz = 10/(t1-tm)/1000
 let halves_pct = 100*(f_second_half_khz-f_first_half_khz)/f_khz
 let va_drift_pct = 100*(va_end-va_start)/va_start
 
-* A window whose halves differ by more than 0.01 % has not settled. The
-* measure below then fails on purpose, which voids the run.
-if abs(halves_pct) gt 0.01
-  meas tran window_not_settled when v(fout)=100
-end
 print f_khz f_first_half_khz f_second_half_khz halves_pct va_drift_pct
 .endc
 .end

@@ -28,13 +28,21 @@ save v(fout) v(vdd) i(vdd)
 tran 5n 200u 0 100n
 
 * average over 20 whole periods after the loop has settled
+* halves_pct compares the two halves of the window and is judged by a row.
 meas tran vsupply find v(vdd) at=2u
 let half = vsupply/2
 meas tran t0 when v(fout)=$&half rise=1 td=83u
+meas tran tm when v(fout)=$&half rise=11 td=83u
 meas tran t1 when v(fout)=$&half rise=21 td=83u
 meas tran iavg avg i(vdd) from=t0 to=t1
+meas tran ifirst avg i(vdd) from=t0 to=tm
+meas tran isecond avg i(vdd) from=tm to=t1
 let idd_ua = -iavg*1e6
 let power_uw = idd_ua*vsupply
-print idd_ua power_uw
+let f_first_half_khz = 10/(tm-t0)/1000
+let f_second_half_khz = 10/(t1-tm)/1000
+let halves_pct = 200*(f_second_half_khz-f_first_half_khz)/(f_second_half_khz+f_first_half_khz)
+let current_halves_pct = 100*(isecond-ifirst)/iavg
+print idd_ua power_uw halves_pct current_halves_pct
 .endc
 .end

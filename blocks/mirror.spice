@@ -77,10 +77,10 @@ xdl   IDUMP IDUMP VSS  VSS  sg13_lv_nmos w=2u l=1u        ; 0.2 V at 0.2 uA, nea
 * cascode bias
 * The feed leg has no cascode, so VC comes up from the master's gate alone
 * and the cascodes cannot hold the loop at zero current.
-xbf   nbias VX    VDD  VDD  sg13_lv_pmos w=6.4u   l=30u ng=16   ; 56 nA
+xbf   nbias VX    VDD  VDD  sg13_lv_pmos w=6.4u   l=30u ng=16  ; 56 nA
 xbn   nbias nbias VSS  VSS  sg13_lv_nmos w=1u   l=4u
 xbs   VC    nbias VSS  VSS  sg13_lv_nmos w=1u   l=4u
-xbd   VC    VC    VDD  VDD  sg13_lv_pmos w=0.4u l=20u           ; V_SG = unit V_SD + cascode V_SG
+xbd   VC    VC    VDD  VDD  sg13_lv_pmos w=0.4u l=4u          ; unit V_SD 110 to 175 mV, master cascode 98 mV or more
 
 * comparator and one-shot bias legs
 xcu   ncb   VX    VDD  VDD  sg13_lv_pmos w=17.2u  l=30u ng=43   ; 150 nA

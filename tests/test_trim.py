@@ -84,3 +84,19 @@ def test_bad_measurements_fail():
         search(lambda codes: [1.0], BASE, NOMINAL, TARGET)
     with pytest.raises(TrimError, match="does not fall"):
         search(lambda codes: [300e3 - code * 100.0 for code in codes], BASE, NOMINAL, TARGET)
+
+
+def test_step_between_the_codes_about_the_target():
+    # 800 Hz a code, so the step is 0.4 % of 200 kHz whichever side is nearer
+    for skew in (+1.0, -1.0):
+        def measure(codes):
+            return [TARGET + (code - 60) * 800.0 + skew * 300.0 for code in codes]
+        result = search(measure, BASE, NOMINAL, TARGET)
+        assert result.step_pct == pytest.approx(0.4)
+
+
+def test_step_needs_readings_on_both_sides():
+    period = law(2.0 * (5e-6 - 140e-9) * (BASE + NOMINAL), 140e-9)
+    result = search(measuring(period, []), BASE, NOMINAL, TARGET)
+    with pytest.raises(TrimError, match="both sides"):
+        result.step_pct

@@ -16,12 +16,18 @@ import numpy as np
 
 from tsens import readout, spice, trim
 
-BASE = 169                   # base leg, units
+BASE = 167                   # base leg, units
 NOMINAL = 58                 # nominal code
 TARGET_HZ = 200e3
-FIT_WINDOW = 55e-6           # 8 periods down to 145 kHz, for the two fit readings
+
+# A window of (N + 1) periods holds at least N whole periods at any phase.
+# The fit readings are untrimmed, and the slowest is slow_cold at the nominal
+# code, about 160 kHz at 27 C, less 4 sigma of mismatch at up to 3 % sigma.
+SLOWEST_UNTRIMMED_HZ = 140e3
+FIT_PERIODS = 8
+FIT_WINDOW = (FIT_PERIODS + 1) / SLOWEST_UNTRIMMED_HZ      # 64 us
 WINDOW = 113e-6              # 21 periods down to 186 kHz, near the trimmed code
-WIDE_WINDOW = 135e-6         # 21 periods down to 156 kHz, over temperature
+WIDE_WINDOW = 136e-6         # 21 periods down to 155 kHz, trimmed, over temperature
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 TEMPERATURES = (-40.0, -20.0, 0.0, 50.0, 75.0, 100.0)
@@ -41,7 +47,7 @@ def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD):
         calls.append(codes)
         if len(calls) == 1:
             # The two fit readings need only 0.05 %, so they take short windows.
-            window, minimum = FIT_WINDOW, 8
+            window, minimum = FIT_WINDOW, FIT_PERIODS
         else:
             (c0, f0), (c1, f1) = list(seen.items())[:2]   # the fit readings
             a, dead_time = trim.fit_period(c0, 1 / f0, c1, 1 / f1, BASE)
@@ -69,6 +75,8 @@ def print_trim(result, window):
     figure("in_range", int(result.in_range))
     units = BASE + result.code
     figure("spare_pct", 100 * min(units / BASE, (BASE + trim.CODES[-1]) / units) - 100)
+    if result.in_range:
+        figure("step_pct", result.step_pct)
 
 
 def run_trim(corner):

@@ -32,6 +32,16 @@ class TrimResult:
     def residual_pct(self):
         return 100.0 * (self.f_hz - self.target_hz) / self.target_hz
 
+    @property
+    def step_pct(self):
+        """Step between the adjacent codes about the target, in % of it."""
+        below = [code for code in self.readings if self.readings[code] < self.target_hz]
+        above = [code for code in self.readings if self.readings[code] >= self.target_hz]
+        if not below or not above or min(above) != max(below) + 1:
+            raise TrimError("no adjacent readings on both sides of the target")
+        low, high = max(below), min(above)
+        return 100.0 * (self.readings[high] - self.readings[low]) / self.target_hz
+
 
 def fit_period(code_a, period_a, code_b, period_b, base):
     """A and t_d of T = A / (base + code) + t_d through two readings."""
