@@ -4,6 +4,7 @@
 * supply, reference, trim
 *------------------------------------------------------------------------------
 vdd   vdd   0     {vdd}
+vdda  vdda  0     {vdd}
 ven   en    0     {vdd}
 vref  vr0   0     {vref}
 rref  vr0   vref  20k
@@ -19,8 +20,8 @@ vt0   t0    0     0
 * loop, every gate of the array on VX
 *------------------------------------------------------------------------------
 * The sense input is broken by a series source, exact here because it drives
-* only the OTA gate.
-xv    vdd 0 vref en enb vg va vs vx  vtoi
+* only the OTA gate. vdda feeds the OTA and its bias alone.
+xv    vdda 0 vref en enb vg va vs vx  vtoi
 xm    vdd 0 vx en enb t6 t5 t4 t3 t2 t1 t0 iout idump ibc ibo  mirror
 vinj  vs    va    dc 0 ac 1
 vout  iout  0     0.2
@@ -37,7 +38,8 @@ optran 0 0 0 100n 150u 0
 op
 let offset_mv = (v(va)-v(vref))*1000
 let vg_mv = v(vg)*1000
-print offset_mv vg_mv
+let ota_ua = -i(vdda)*1e6
+print offset_mv vg_mv ota_ua
 ac dec 40 10 100meg
 let lg = -v(va)/v(vs)
 let mag = db(lg)

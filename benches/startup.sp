@@ -29,10 +29,17 @@ vbcb  ibb   0     0.5
 vboa  ioa   0     0.3
 vbob  iob   0     0.3
 
+* The disabled mirror of gb leaves unit-to-cascode nodes floating near VDD,
+* which stop the solver at -40 C with 'timestep too small'. 0.1 nS across
+* every junction gives them a path without moving V_A.
+.options gmin=1e-10
+
 .control
 set num_threads=1
 save v(xga.va) v(xgb.va) v(vrefa) v(vrefb)
 tran 20n 140u 0 50n
+
+* 1 % of V_REF
 let erra = abs(v(xga.va)-v(vrefa))/v(vrefa)
 let errb = abs(v(xgb.va)-v(vrefb))/v(vrefb)
 meas tran ta when erra=0.01 cross=last
@@ -40,7 +47,19 @@ meas tran tb when errb=0.01 cross=last
 let ramp_us = ta*1e6
 let edge_us = (tb-30.002u)*1e6
 let settle_us = (ramp_us gt edge_us)*ramp_us + (ramp_us le edge_us)*edge_us
+
+* 0.01 % of V_REF, against the settled V_A
+* The OTA's offset alone is larger than 0.01 %, so V_A is compared with its
+* own value at the end of the run.
+meas tran vaa_end find v(xga.va) at=139u
 meas tran va_end find v(xgb.va) at=139u
-print ramp_us edge_us settle_us
+let fina = abs(v(xga.va)-vaa_end)/v(vrefa)
+let finb = abs(v(xgb.va)-va_end)/v(vrefb)
+meas tran tfa when fina=1e-4 cross=last
+meas tran tfb when finb=1e-4 cross=last
+let ramp_0p01pct_us = tfa*1e6
+let edge_0p01pct_us = (tfb-30.002u)*1e6
+let settle_0p01pct_us = (ramp_0p01pct_us gt edge_0p01pct_us)*ramp_0p01pct_us + (ramp_0p01pct_us le edge_0p01pct_us)*edge_0p01pct_us
+print ramp_us edge_us settle_us ramp_0p01pct_us edge_0p01pct_us settle_0p01pct_us
 .endc
 .end

@@ -22,39 +22,52 @@ xp    VA   VG   vps  vps  sg13_lv_pmos w=40u l=1u ng=8    ; weak inversion, V_SG
 * 50 mV of headroom.
 xrp   VX   vps  VSS  rhigh w=1u l=17u                      ; 25 kohm
 
-* OTA bias, start-up
-* The OTA runs on its own branch, not on a copy of I_ref. A copy would close a
-* second, positive loop through VX, and would leave the loop a zero-current
-* state. With its own bias the OTA pulls VG down as soon as EN rises.
-xbs   nbn  ENB  VDD  VDD  sg13_lv_pmos w=0.15u l=50u      ; about 0.1 uA with its gate at 0 V
-xbn   nbn  nbn  VSS  VSS  sg13_lv_nmos w=1u l=4u
-xbm   vbp  nbn  nbe  VSS  sg13_lv_nmos w=4u l=4u ng=4     ; 4 units, so vbp settles in 1 us
+* OTA bias, PTAT over rhigh
+* The bias unit is n kT/q ln 8 across xrb, so the pair's degeneration drop
+* (rhigh as well) scales with kT/q like the loads' 1/gm. The load offset
+* then reaches the input with a gain of about 2.5 at every temperature.
+* The OTA runs on this branch, not on a copy of I_ref, which would close a
+* second, positive loop through VX.
+xq1   nbn  nbn  VSS  VSS  sg13_lv_nmos w=2u l=10u         ; weak inversion, 62 nA at typical
+xq2   vbp  nbn  nrb  VSS  sg13_lv_nmos w=16u l=10u ng=8   ; 8 units of xq1
+xrb   nrb  nbe  VSS  rhigh w=0.5u l=367u                   ; 1.2 Mohm, 73 mV at 27 C
 xbx   nbe  EN   VSS  VSS  sg13_lv_nmos w=1u l=0.13u       ; stacks the leakage when disabled
-xbd   vbp  vbp  VDD  VDD  sg13_lv_pmos w=4u l=8u ng=4
+xbd   vbp  vbp  VDD  VDD  sg13_lv_pmos w=1u l=8u          ; PMOS unit
+xbm   nbn  vbp  VDD  VDD  sg13_lv_pmos w=1u l=8u
 xbe   vbp  EN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.5u
 
+* bias start-up
+* nsu is precharged high while EN is low, so xsk pulls vbp down as soon as
+* EN rises. Once the bias runs, xsd holds nsu low against the weak pull-up,
+* which only starts the bias when the supply ramps with EN high.
+xsv   nsv  VSS  VDD  VDD  sg13_lv_pmos w=0.15u l=100u     ; 28 nA pull-up, no current while EN is low
+xsu   nsu  VSS  nsv  VDD  sg13_lv_pmos w=0.15u l=100u
+xsp   nsu  EN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.5u
+xsd   nsu  nbn  nsx  VSS  sg13_lv_nmos w=4u l=2u          ; 10x xq1, outruns the pull-up at every corner
+xsy   nsx  EN   VSS  VSS  sg13_lv_nmos w=2u l=0.13u       ; stacks xsd, which leaked 68 nA at fast_hot when disabled
+xsk   vbp  nsu  nsk  VSS  sg13_lv_nmos w=0.15u l=10u      ; long, so it leaks under 1 nA at fast_hot
+xsx   nsk  EN   VSS  VSS  sg13_lv_nmos w=0.15u l=10u      ; long, blocks vbp's pull-up when disabled
+
 * OTA first stage
-* The pair is degenerated to 0.4 uS, so the Miller cap sets a 40 kHz unity
-* gain with 0.1 uA of slew current. The pass stage adds a gain of 3 to 5.
-xt    tail vbp  VDD  VDD  sg13_lv_pmos w=1u l=8u          ; copy of the bias, 0.1 uA
-xrs1  tail s1   VSS  rhigh w=0.5u l=735u                   ; 2 Mohm, 0.1 V drop
-xrs2  tail s2   VSS  rhigh w=0.5u l=735u
-xi1   n1d  VREF s1   tail sg13_lv_pmos w=8u l=4u ng=2     ; weak inversion, 32 um2 for 0.55 mV sigma
-xi2   n1   VS   s2   tail sg13_lv_pmos w=8u l=4u ng=2
-* The degeneration turns a load current error into offset at 0.125 V per
-* unit, so the loads take 80 um2 each for 1.2 % sigma.
-xl1   n1d  n1d  VSS  VSS  sg13_lv_nmos w=2u l=40u         ; V_DS above 4 UT at fast_hot, or the mirror skews
-xl2   n1   n1d  VSS  VSS  sg13_lv_nmos w=2u l=40u
+* The pair is degenerated so that 490 nA of tail current slews the Miller
+* cap at 60 mV/us while the pair's 1.9 uS sets the unity gain.
+xt    tail vbp  VDD  VDD  sg13_lv_pmos w=8u l=8u ng=8     ; 8 units, 490 nA at typical
+xrs1  tail s1   VSS  rhigh w=2u l=530u                     ; 375 kohm, 92 mV drop
+xrs2  tail s2   VSS  rhigh w=2u l=530u                     ; 2 um wide for 0.15 % sigma
+xi1   n1d  VREF s1   tail sg13_lv_pmos w=32u l=4u ng=8    ; weak inversion, 128 um2 for 0.19 mV sigma
+xi2   n1   VS   s2   tail sg13_lv_pmos w=32u l=4u ng=8
+xl1   n1d  n1d  VSS  VSS  sg13_lv_nmos w=12u l=40u ng=6   ; 480 um2, 0.18 mV sigma
+xl2   n1   n1d  VSS  VSS  sg13_lv_nmos w=12u l=40u ng=6
 xfn   n1   ENB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u     ; holds the second stage off
 
 * OTA second stage
-xo2   VG   n1   nsrc VSS  sg13_lv_nmos w=12u l=40u ng=6   ; 6x the load, exact ratio for zero offset
+xo2   VG   n1   nsrc VSS  sg13_lv_nmos w=24u l=40u ng=12  ; 2x the load at 2x its current, exact density
 xes   nsrc EN   VSS  VSS  sg13_lv_nmos w=2u l=0.13u       ; stacks the leakage when disabled
-xo7   VG   vbp  VDD  VDD  sg13_lv_pmos w=3u l=8u ng=3     ; 3x the tail, exact ratio
+xo7   VG   vbp  VDD  VDD  sg13_lv_pmos w=8u l=8u ng=8     ; 8 units, as the tail
 
 * compensation, zero nulled
-xcc   VG   ncz  cap_cmim w=32u l=32u                       ; 1.5 pF
-xrz   ncz  n1   VSS  rhigh w=0.5u l=74u                    ; 200 kohm, near 1/gm of the second stage
+xcc   VG   ncz  cap_cmim w=72u l=72u                       ; 7.8 pF
+xrz   ncz  n1   VSS  rhigh w=0.5u l=74u                    ; 240 kohm, above 1/gm of the second stage
 
 * power-down
 xpg   VG   EN   VDD  VDD  sg13_lv_pmos w=0.5u l=0.5u
