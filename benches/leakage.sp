@@ -3,9 +3,9 @@
 .include $ROOT/blocks/igen.spice
 
 *------------------------------------------------------------------------------
-* current generator at code 5, ramp with its switch off, VCAP swept
+* current generator at code 6, ramp with its switch off, VCAP swept
 *------------------------------------------------------------------------------
-* Code 5 is where the trim lands at fast_hot (trim bench), so most legs are
+* Code 6 is where the trim lands at fast_hot (trim bench), so most legs are
 * off and steered to the dump node. The ramp voltage is swept over its range.
 vdd   vdd   0     {vdd}
 ven   en    0     {vdd}
@@ -17,8 +17,8 @@ vt5   t5    0     0
 vt4   t4    0     0
 vt3   t3    0     0
 vt2   t2    0     {vdd}
-vt1   t1    0     0
-vt0   t0    0     {vdd}
+vt1   t1    0     {vdd}
+vt0   t0    0     0
 
 xgen  vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 iout ibc ibo  igen
 xramp cap rst 0  ramp

@@ -4,10 +4,10 @@
 .subckt ramp VCAP RST VSS
 
 * timing capacitor, top plate on VCAP
-xc1  VCAP VSS  cap_cmim w=40u l=39.6u              ; 2.38 pF each, four give 9.53 pF
-xc2  VCAP VSS  cap_cmim w=40u l=39.6u
-xc3  VCAP VSS  cap_cmim w=40u l=39.6u
-xc4  VCAP VSS  cap_cmim w=40u l=39.6u
+xc1  VCAP VSS  cap_cmim w=40u l=38.88u             ; 2.34 pF each, four give 9.36 pF
+xc2  VCAP VSS  cap_cmim w=40u l=38.88u
+xc3  VCAP VSS  cap_cmim w=40u l=38.88u
+xc4  VCAP VSS  cap_cmim w=40u l=38.88u
 
 * reset switch
 * Two short devices in series: the stack cuts the off-current at fast_hot to
