@@ -164,3 +164,91 @@ Each was run on the shortest bench that shows it.
      - project row trim_spare: trim.spare_pct at least 3 % at 27 C at
        every corner, missed and on the pending list; a mismatch trim at
        slow_cold and fast_hot is not recorded yet
+
+3 Findings of the review of the first circuit
+---------------------------------------------
+
+The first circuit that met every transistor row at typical, slow_cold and
+fast_hot was read again, netlists and benches, and run over mismatch. The
+review found five serious and three minor faults. A3 is also L1 of the plan
+review. Each fix is at the cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - A1
+     - The converter stalled at fast_hot in 2 of 10 mismatch samples: a
+       slow comparator edge reached RST through its level path before it
+       set the pulse latch, so resets were partial and VCAP hovered near
+       V_REF.
+     - serious
+     - RST = q | nok | (IN & armb), so the comparator level reaches RST only
+       while the one-shot is disarmed, and the new comparator's OUT rises in
+       0.3 to 0.6 ns (failures 3.5 and 2.7).
+     - rows comp_edge and reset_empty (comp bench, every corner, -40 and
+       100 C); @@A1RUN
+   * - A2
+     - The trim range did not hold corner and mismatch spread together, and
+       the first trim window lost a slow sample.
+     - serious
+     - Base leg of 167 units with C re-centred to 9.36 pF, the comparator
+       offset cut from 10 to 2.1 mV sigma and the OTA's from 2.8 to
+       0.65 mV, and every window sized from the slowest frequency that a
+       corner and a 4-sigma sample can give (failures 4.4, 4.5).
+     - trim bench: codes 6, 58 and 118 and trim_spare 3.59 % and 3.16 % at
+       fast_hot and slow_cold (2026-12-23); @@A2RUN
+   * - A3
+     - Mirror groups written with m= had the width error of one unit, so
+       the simulated ratio and carry spread were several times too large.
+     - serious
+     - Every group is one device with its units as fingers (w = units x
+       0.4 um, ng = units), and every other m= went the same way
+       (failures 1.7).
+     - mirror bench, 20 samples at typical: ratio sigma 0.09 % and carry
+       sigma 0.16 LSB, against 0.97 % and 0.89 LSB with m=
+   * - A4
+     - No run showed the temperature error over mismatch, and the
+       comparator offset drifted 0.9 mV sigma from -40 to 100 C.
+     - serious
+     - New comparator stage 1 (failures 2.7): offset sigma 2.13 mV over 20
+       samples, drift sigma 0.62 mV over 10 samples (seed 101). The drift
+       target of 0.3 mV is not reached.
+     - @@A4RUN
+   * - A5
+     - The settling gate of the osc bench could not fail.
+     - serious
+     - The halves figure is judged by the rows osc_settled,
+       osc_settled_typical and power_settled, at most 0.01 % either way.
+     - osc and power benches at every corner and temperature
+   * - A6
+     - The error at fast_hot, 100 C was not explained.
+     - minor
+     - The comp bench splits the period into comparator delay, logic delay,
+       reset width and V_A dip at -40, 27 and 100 C. The hot-end growth of
+       the new comparator's delay at fast_hot came from a starved stage-3
+       cascode, which was removed (failures 2.11), and the V_A dip after a
+       reset fell from 0.15 % to 0.02 to 0.03 % with the new OTA.
+     - @@A6RUN
+   * - A7
+     - The comp bench fixed its models at typical and used behavioural
+       sources, and the startup bench measured 1 % where the windows rely
+       on 0.01 %.
+     - minor
+     - The comp bench is a plain deck on the real current generator, ramp
+       and one-shot, run at every corner. The startup bench measures
+       settling to 0.01 % of the settled V_A, judged by the row
+       loop_settled_fine (at most 80 us).
+     - startup bench: 71.4 us at slow_cold, -40 C, the worst
+   * - A8
+     - The power stretch row was missed.
+     - minor
+     - Halving the OTA's current cost phase margin or settling, so it was
+       not taken (failures 1.11). The new comparator takes more current
+       for its delay.
+     - power row; power_stretch stays on the pending list
