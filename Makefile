@@ -56,11 +56,12 @@ mismatch:
 	  --seed $(MISMATCH_SEED) --out build/mismatch/tempco
 
 # The shortest benches at the crossings of the specification's ranges,
-# outside CI. slow_cold is the sign-off corner of the same name.
+# outside CI, without the mismatch samples of the rows that have them.
+# slow_cold is the sign-off corner of the same name.
 CROSSINGS := slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
 crossings:
 	signoff sim crossings/tsens.toml loop startup comp osc trim \
-	  --corner $(CROSSINGS) --out build/crossings/rows
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/rows
 	signoff sim crossings/tsens.toml oneshot --corner $(CROSSINGS) \
 	  --at temp=-40,100 --out build/crossings/oneshot
 
