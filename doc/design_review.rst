@@ -192,7 +192,8 @@ review. Each fix is at the cause, and no limit was eased.
        while the one-shot is disarmed, and the new comparator's OUT rises in
        0.3 to 0.6 ns (failures 3.5 and 2.7).
      - rows comp_edge and reset_empty (comp bench, every corner, -40 and
-       100 C); @@A1RUN
+       100 C); make mismatch at slow_cold and fast_hot (10 samples
+       each, seed 101, 2026-12-24): every sample oscillated and trimmed
    * - A2
      - The trim range did not hold corner and mismatch spread together, and
        the first trim window lost a slow sample.
@@ -202,7 +203,10 @@ review. Each fix is at the cause, and no limit was eased.
        0.65 mV, and every window sized from the slowest frequency that a
        corner and a 4-sigma sample can give (failures 4.4, 4.5).
      - trim bench: codes 6, 58 and 118 and trim_spare 3.59 % and 3.16 % at
-       fast_hot and slow_cold (2026-12-23); @@A2RUN
+       fast_hot and slow_cold (2026-12-23); make mismatch: all 20 samples at
+       slow_cold and fast_hot trimmed into 199.54 to 200.47 kHz, codes 4 to
+       125; untrimmed period sigma 0.73 % at typical (comp bench, 20
+       samples, seed 101)
    * - A3
      - Mirror groups written with m= had the width error of one unit, so
        the simulated ratio and carry spread were several times too large.
@@ -219,7 +223,9 @@ review. Each fix is at the cause, and no limit was eased.
      - New comparator stage 1 (failures 2.7): offset sigma 2.13 mV over 20
        samples, drift sigma 0.62 mV over 10 samples (seed 101). The drift
        target of 0.3 mV is not reached.
-     - @@A4RUN
+     - make mismatch, temperature error at typical over 10
+       samples (seed 101, 2026-12-24): 0.05 to 0.53 C against 2.5 C; comp
+       bench, 10 samples at -40 and 100 C, for the drift
    * - A5
      - The settling gate of the osc bench could not fail.
      - serious
@@ -234,7 +240,10 @@ review. Each fix is at the cause, and no limit was eased.
        the new comparator's delay at fast_hot came from a starved stage-3
        cascode, which was removed (failures 2.11), and the V_A dip after a
        reset fell from 0.15 % to 0.02 to 0.03 % with the new OTA.
-     - @@A6RUN
+     - tempco bench at the three corners (CI run at commit
+       2a4cdd0, 2026-12-24): worst error 0.35 C at fast_hot (at -40 C),
+       0.23 C at slow_cold and 0.03 C at typical, under the 1.0 C stretch
+       row
    * - A7
      - The comp bench fixed its models at typical and used behavioural
        sources, and the startup bench measured 1 % where the windows rely

@@ -7,8 +7,8 @@ cap_cmim capacitors, and run from the tag's rectified 1.08 to 1.32 V supply.
 FOUT runs at 200 kHz at 27 C after trim and falls by about 0.31 %/K.
 
 A V-to-I loop forces the 0.4 V reference V_REF across an rsil resistor R.
-A cascoded PMOS mirror copies (169 + code)/576 of that current into a
-9.5 pF timing capacitor. A PMOS-input comparator compares the ramp with the
+A cascoded PMOS mirror copies (167 + code)/576 of that current into a
+9.4 pF timing capacitor. A PMOS-input comparator compares the ramp with the
 same V_REF node, and a one-shot, timed by a copy of the loop current
 charging a small capacitor up to V_REF, empties the capacitor and emits one
 FOUT pulse. The period is
@@ -21,7 +21,7 @@ delays are not ratiometric.
 
 ```
               VDD ─┬──────────────────────┬─────────────────────────────
-                   │ master, 576 units    │ base 169 + TRIM[6:0] legs, cascoded
+                   │ master, 576 units    │ base 167 + TRIM[6:0] legs, cascoded
           ┌─────┐  │ VX                   │ VCAP
  VREF ─┬─►│ OTA ├─ P  pass device         ├──────────►┌──────┐
   V_A ─┼─►└─────┘  │ V_A              C ══╡   VREF ──►│ comp ├─► one-shot ─┬─► FOUT
@@ -38,54 +38,99 @@ on the schematic with estimated wire loads (the current generator is not
 drawn yet). Every figure is from transistors unless it says otherwise.
 
 Run: `signoff run signoff/tsens.toml` inside `make check`, by .ci/run on a
-clean clone of main at commit a73c38d, 2026-12-23. The commits after it
-changed only the pending list and the documents, not a circuit or a bench;
-the run at the commit that added this table gave the same figures and
-SIGNOFF OPEN. All figures are from the schematic with estimated wire loads.
+clean clone of main at commit 2a4cdd0 with an empty HOME, 2026-12-24,
+SIGNOFF OPEN. The commits after it changed only the pending list and the
+documents, not a circuit or a bench.
 
 | Row | Limit | Worst (where) | Range over the runs | Status |
 |---|---|---|---|---|
-| temperature_error | ≤ 2.5 °C | 1.075 °C (fast_hot, at 100 °C) | 0.027 (typical) to 1.075 | met |
-| frequency_trimmed | 199.4 to 200.6 kHz | 200.33 kHz (typical) | 199.79 to 200.33; codes 5 (fast_hot), 58, 118 (slow_cold) | met |
-| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.48 kHz (typical, sample 19) | 199.48 to 200.40, 20 samples | met |
-| supply_change | ≤ 0.4 % | 0.203 % (slow_cold) | 0.133 to 0.203 | met |
-| power | ≤ 15 µW | 6.55 µW (typical) | | met |
-| disabled_current | ≤ 100 nA | 44.3 nA (fast_hot, 1.32 V, 100 °C) | | met |
-| oscillation_typical | 194 to 206 kHz | 200.33 kHz (typical, 27 °C) | | met |
-| oscillation_corners | 115 to 350 kHz | 130.44 kHz (slow_cold, 100 °C) | 130.44 to 325.5 | met |
-| loop_phase_margin | ≥ 50° | 53.4° (fast_hot, 100 °C) | 53.4 to 88.0 | met |
-| loop_startup | ≤ 100 µs | 55.3 µs (slow_cold, −40 °C) | 20.9 to 55.3 | met |
-| loop_headroom (project row) | ≥ 80 mV | 100.5 mV (slow_cold, −40 °C) | 100.5 to 800 | met |
-| trim_spare (project row) | ≥ 3 % | 2.96 % (fast_hot) | 2.96 to 30.4 | missed, pending |
-| temperature_error_stretch | ≤ 1.0 °C | 1.075 °C (fast_hot) | | missed, pending |
-| power_stretch | ≤ 6 µW | 6.55 µW (typical) | | missed, pending |
-| untrimmed_frequency | reported | 200.33 kHz (typical) | 160.31 to 257.56 | measured |
-| untrimmed_frequency_mismatch | reported | | 188.62 to 208.51, 20 samples | measured |
-| trim_residual | reported | 0.164 % (typical) | −0.106 to 0.164 | measured |
+| temperature_error | ≤ 2.5 °C | 0.349 °C (fast_hot, at −40 °C) | 0.026 (typical) to 0.349 | met |
+| frequency_trimmed | 199.4 to 200.6 kHz | 200.21 kHz (fast_hot) | 199.95 to 200.21; codes 6 (fast_hot), 58, 118 (slow_cold) | met |
+| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.59 kHz (typical, sample 1) | 199.59 to 200.40, 20 samples | met |
+| supply_change | ≤ 0.4 % | 0.141 % (slow_cold) | 0.093 to 0.141 | met |
+| power | ≤ 15 µW | 6.75 µW (typical) | | met |
+| disabled_current | ≤ 100 nA | 62.3 nA (fast_hot, 1.32 V, 100 °C) | | met |
+| oscillation_typical | 194 to 206 kHz | 199.95 kHz (typical, 27 °C) | | met |
+| oscillation_corners | 115 to 350 kHz | 130.59 kHz (slow_cold, 100 °C) | 130.59 to 322.8 | met |
+| loop_phase_margin | ≥ 50° | 63.4° (fast_hot, 100 °C) | 63.4 to 100.5 | met |
+| loop_startup | ≤ 100 µs | 51.4 µs (slow_cold, −40 °C) | 18.7 to 51.4 | met |
+| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | 99.9 to 799 | met |
+| loop_settled_fine (project row) | ≤ 80 µs | 71.4 µs (slow_cold, −40 °C) | 27.7 to 71.4 | met |
+| trim_spare (project row) | ≥ 3 % | 3.16 % (slow_cold) | 3.16 to 30.7 | met |
+| trim_step (project row) | ≤ 0.58 % | 0.551 % (fast_hot) | 0.318 to 0.551 | met |
+| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | 0.2 to 0.6 | met |
+| reset_empty (project row) | ≤ 5 mV | 0.94 mV (slow_cold, −40 °C) | 0.48 to 0.94 | met |
+| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00028 % (slow_cold, −40 °C) | | met |
+| temperature_error_stretch | ≤ 1.0 °C | 0.349 °C (fast_hot) | | met |
+| power_stretch | ≤ 6 µW | 6.75 µW (typical) | | missed, pending |
+| untrimmed_frequency | reported | 199.95 kHz (typical) | 160.18 to 256.58 | measured |
+| untrimmed_frequency_mismatch | reported | | 199.39 to 201.40, 20 samples | measured |
+| trim_residual | reported | 0.106 % (fast_hot) | −0.023 to 0.106 | measured |
 | quantization_step, model_agreement | | | | not built, pending |
 | counter rows (bench, X/Z, setup, hold, route) | | | | not built, pending |
 | core_area | reported | | | igen not drawn |
 
 The same run's extra benches, which carry no row: V_CAP leakage at fast_hot,
-fast-corner code, 0.043 % of the 594 nA charging current on average and
+fast-corner code 6, 0.043 % of the 591 nA charging current on average and
 0.57 % at worst (switch leakage 0.84 nA); the reference bench at typical
 holds FOUT at 0 V and RST at 1.2 V for V_REF of 0 V and 0.2 V; V_REF
-rejection at typical: f is 200.27, 200.33 and 200.38 kHz at V_REF −5 %,
-nominal and +5 %, a change of 0.056 %. The command benches took 195 to
-293 s of CPU for a trim, 328 to 365 s for a supply run and 742 to 774 s
-for a temperature run; the whole of .ci/run took 27 minutes of wall time.
+rejection at typical: f is 199.84, 199.95 and 200.07 kHz at V_REF −5 %,
+nominal and +5 %, a change of 0.116 %; the mirror bench over 20 samples at
+typical gives the base-to-master ratio a sigma of 0.09 % and the largest
+code step 1.03 to 1.41 LSB. signoff notes that the operating points of
+the osc, loop, startup and comp benches converged only through ngspice's
+transient fallback; the loop bench takes its operating point from a
+start-up transient on purpose, and the others judge only transient
+figures or the comp bench's offset sweep. The command benches took 236 to
+277 s of CPU for a trim, 425 to 469 s for a supply run and 879 to 899 s for
+a temperature run, the longest. The whole of .ci/run took 33 minutes of
+wall time; for its first 10 minutes the machine also ran the last
+mismatch samples below.
+
+### Mismatch at the corners
+
+`make mismatch` was run on the circuits of commit ac414bf (its two
+commands, the temperature runs after the master curve of commit e5b5b99),
+seed 101, ngspice, 2026-12-24. Every sample oscillated and trimmed into
+range, and every sample's temperature error is within 2.5 °C.
+
+| Run | Samples | Result |
+|---|---|---|
+| trim at slow_cold | 10 | f 199.70 to 200.26 kHz, codes 114 to 125 |
+| trim at fast_hot | 10 | f 199.54 to 200.47 kHz, codes 4 to 8 |
+| temperature error at typical, −40 to 100 °C | 10 | 0.05 to 0.53 °C; readings at −40 °C with a sigma of 0.35 °C |
+
+A trim took 236 to 420 s of CPU and a temperature run 868 to 1052 s,
+on a machine shared with other runs. The untrimmed frequency's sigma over
+mismatch at typical, nominal code, is 0.73 % over the 20 samples of seed
+101 (comp bench, period at code 58) and 0.28 % over CI's 20 samples of the
+default seed. Its parts, from the seed-101 samples: comparator offset,
+2.13 mV sigma, 0.53 %; comparator delay, 7.1 ns sigma, 0.14 %; OTA
+offset, 0.65 mV sigma (loop bench), 0.16 %; mirror ratio, 0.09 % (mirror
+bench); reset width, 2.2 ns sigma, 0.04 %. These add to 0.59 % in root
+sum square; the rest was not split. The comparator's offset drifts from
+−40 to 100 °C with a sigma of 0.62 mV and a mean of −0.51 mV (comp
+bench, 10 samples, seed 101), against 0.9 mV sigma before.
+
+### Crossings
+
+`make crossings` runs the loop, startup, comp, osc, trim and one-shot
+benches at the crossings of the specification's ranges (ss MOS with fast
+passives at 1.32 V, ff MOS with slow passives at 1.08 V, ff at 1.08 V and
+100 °C, and slow_cold). Every row that these benches carry is met there.
+doc/crossings.rst gives the figures.
 
 The design values that the trim and the readout use are these.
 
 | Quantity | Value |
 |---|---|
-| Base leg | 169 units |
+| Base leg | 167 units |
 | Nominal code | 58 |
 | Master | 576 units of 0.4u/30u at 3.5 nA |
-| Timing capacitor | 9.53 pF of cap_cmim |
+| Timing capacitor | 9.36 pF of cap_cmim |
 | R | rsil 0.5u x 14.3 mm, 200 kohm |
-| Reset pulse | about 175 ns at typical, 27 C, ratiometric |
-| Supply current by block | mirror with master and charging current 3.63 uA, OTA with its bias branch 1.25 uA, comparator 0.38 uA, one-shot 0.20 uA (a copy of the power bench with one supply a block, ngspice, typical, 27 C, 2026-12-23) |
+| Reset pulse | about 210 ns at typical, 27 C, ratiometric (comp bench) |
+| Supply current by block | OTA with its bias branch 1.13 uA (loop bench), comparator with its bias leg 0.82 uA (comp bench), typical, 27 C, 2026-12-23; the rest of the 5.63 uA of the power row is the mirror with the master and charging current and the one-shot |
 
 ## Set-up
 
@@ -111,4 +156,5 @@ test cases in tests/cases from their generator.
 | tsens/ | Python product code: raw files and frequency windows, trim search, readout, command benches |
 | tests/ | pytest tests, cases written here in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, figures |
+| crossings/ | the configuration of the crossing corners, outside sign-off |
+| doc/ | design review, design failures, crossings, figures |
