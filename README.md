@@ -140,8 +140,10 @@ Python 3 with numpy, scipy, matplotlib and pytest. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, signoff/pending.
 
-    make sim      # the converter at typical over -40 to 100 C: f against T and its plot
-    make check    # pytest, then signoff run on each configuration in signoff/
+    make sim        # the converter at typical over -40 to 100 C: f against T and its plot
+    make check      # pytest, then signoff run on each configuration in signoff/
+    make mismatch   # outside CI: mismatch trims at slow_cold and fast_hot, temperature error at typical
+    make crossings  # outside CI: the shortest benches at the crossings of the ranges
 
 `make master` fits the master curve (tsens/master_curve.json) to the sweep
 that `make sim` leaves in build/sweep.csv. `make cases` writes the raw-file
