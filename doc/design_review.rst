@@ -160,10 +160,11 @@ Each was run on the shortest bench that shows it.
        ends (trim bench). One code is 0.57 % there, so 3 % at both ends
        cannot be had exactly. The untrimmed spread over mismatch is wider
        than 3 %, because the comparator's offset sigma is about 10 mV and
-       the OTA's 2.8 mV. Still open.
+       the OTA's 2.8 mV. Closed by the fixes of A2 (section 3): the trim
+       spare is 3.59 % at fast_hot and 3.16 % at slow_cold.
      - project row trim_spare: trim.spare_pct at least 3 % at 27 C at
-       every corner, missed and on the pending list; a mismatch trim at
-       slow_cold and fast_hot is not recorded yet
+       every corner, met; make mismatch trims 10 samples at slow_cold
+       and at fast_hot
 
 3 Findings of the review of the first circuit
 ---------------------------------------------
