@@ -38,9 +38,9 @@ on the schematic with estimated wire loads (the current generator is not
 drawn yet). Every figure is from transistors unless it says otherwise.
 
 Run: `signoff run signoff/tsens.toml` inside `make check`, by .ci/run on a
-clean clone of main at commit 2a4cdd0 with an empty HOME, 2026-12-24,
-SIGNOFF OPEN. The commits after it changed only the pending list and the
-documents, not a circuit or a bench.
+clean clone of main at commit 8646e4f beside the specification's lock, with
+an empty HOME, 2026-12-24: SIGNOFF OPEN, lock check passed. The first run
+at commit 2a4cdd0, away from the lock, gave the same table.
 
 | Row | Limit | Worst (where) | Range over the runs | Status |
 |---|---|---|---|---|
@@ -83,9 +83,9 @@ transient fallback; the loop bench takes its operating point from a
 start-up transient on purpose, and the others judge only transient
 figures or the comp bench's offset sweep. The command benches took 236 to
 277 s of CPU for a trim, 425 to 469 s for a supply run and 879 to 899 s for
-a temperature run, the longest. The whole of .ci/run took 33 minutes of
-wall time; for its first 10 minutes the machine also ran the last
-mismatch samples below.
+a temperature run, the longest (run at 2a4cdd0). The whole of .ci/run took
+31 minutes of wall time at 8646e4f, and 33 minutes at 2a4cdd0, when the
+machine also ran the last mismatch samples below for its first 10 minutes.
 
 ### Mismatch at the corners
 
