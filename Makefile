@@ -5,7 +5,7 @@ PYTHON  ?= python3
 export TSENS_PYTHON := $(PYTHON)
 CONFIG  := signoff/tsens.toml
 
-.PHONY: all sim master check test signoff extras mismatch crossings cases clean
+.PHONY: all sim master check test signoff extras mismatch crossings cases layout extracted layout-figure clean
 
 all: check
 
@@ -22,6 +22,24 @@ master: build/sweep.csv
 
 build/sweep.csv:
 	$(MAKE) sim
+
+# igen drawn from the kit's cells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -n sg13g2 -zz
+layout:
+	mkdir -p build
+	$(KLAYOUT) -r layout/igen.py
+
+# its extraction by signoff, and the same netlist with each group's fingers
+# joined into one fingered device, which the configurations simulate
+extracted: layout
+	signoff extract signoff/igen.toml igen -D joined=""
+	$(PYTHON) -m tsens.fingers build/extracted/igen.spice build/igen.joined.spice
+
+# the layout's picture in the docs, from the GDS that `make layout` draws
+layout-figure: layout
+	$(KLAYOUT) -r layout/figure.py -rd gds=build/igen.gds -rd png=build/igen_view.png
+	$(PYTHON) -m tsens.plot layout build/igen_view.png doc/figures/igen_layout.png \
+	  "igen, drawn by layout/igen.py; picture by make layout-figure"
 
 # raw-file test cases, committed with their generator
 cases:
@@ -67,6 +85,7 @@ crossings:
 
 check: test
 	mkdir -p build
+	$(MAKE) extracted
 	$(MAKE) extras
 	$(MAKE) signoff
 

@@ -2,7 +2,6 @@ comparator on the converter's own ramp, reference and one-shot
 *------------------------------------------------------------------------------
 * comp.sp  comparator in the converter loop, offset and cycles
 *------------------------------------------------------------------------------
-.include $ROOT/blocks/igen.spice
 .csparam vdd_c={vdd}
 
 *------------------------------------------------------------------------------
@@ -27,7 +26,7 @@ vt1    t1     0      {vdd}
 vt0    t0     0      0
 
 * current generator, ramp and one-shot as in the macro
-xgen   vdd    0      vref   en     t6 t5 t4 t3 t2 t1 t0  vcap   ibc    ibo  igen
+xgen   vdd    0      vref   en     t6 t5 t4 t3 t2 t1 t0  vcap   ibc    ibo    va     va  igen
 xramp  vcap   rst    0      ramp
 xone   vdd    0      outs   ibo    vref   en     rst    fout  oneshot
 vibc   ibc    ibd    0
@@ -60,7 +59,7 @@ cwibo  ibo    0      10f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vcap) v(vref) v(inp) v(out) v(rst) v(xgen.va) i(vddc) i(vibc)
+save v(vcap) v(vref) v(inp) v(out) v(rst) v(va) i(vddc) i(vibc)
 + v(xcomp.tail1)
 
 * static offset
@@ -122,8 +121,8 @@ echo "out_release_mv = $&out_release_mv"
 
 * V_A before the crossing and its dip after the reset
 let tb = tr4+2u
-meas tran va0 find v(xgen.va) at=$&tc4 > /dev/null
-meas tran vamin min v(xgen.va) from=$&tr4 to=$&tb > /dev/null
+meas tran va0 find v(va) at=$&tc4 > /dev/null
+meas tran vamin min v(va) from=$&tr4 to=$&tb > /dev/null
 let va_dip_pct = (vamin-va0)/va0*100
 echo "va_dip_pct = $&va_dip_pct"
 

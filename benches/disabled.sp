@@ -1,6 +1,5 @@
 * disabled.sp  supply current with EN low
 
-.include $ROOT/blocks/igen.spice
 .include $ROOT/blocks/tsens.spice
 
 *------------------------------------------------------------------------------

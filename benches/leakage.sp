@@ -1,7 +1,5 @@
 * leakage.sp  charge-current error on VCAP from leakage
 
-.include $ROOT/blocks/igen.spice
-
 *------------------------------------------------------------------------------
 * current generator at code 6, ramp with its switch off, VCAP swept
 *------------------------------------------------------------------------------
@@ -20,7 +18,7 @@ vt2   t2    0     {vdd}
 vt1   t1    0     {vdd}
 vt0   t0    0     0
 
-xgen  vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 iout ibc ibo  igen
+xgen  vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 iout ibc ibo va va  igen
 xramp cap rst 0  ramp
 vmir  iout  vcap  0
 vsw   cap   vcap  0

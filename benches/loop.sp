@@ -4,7 +4,6 @@
 * supply, reference, trim
 *------------------------------------------------------------------------------
 vdd   vdd   0     {vdd}
-vdda  vdda  0     {vdd}
 ven   en    0     {vdd}
 vref  vr0   0     {vref}
 rref  vr0   vref  20k
@@ -17,18 +16,15 @@ vt1   t1    0     {vdd}
 vt0   t0    0     0
 
 *------------------------------------------------------------------------------
-* loop, every gate of the array on VX
+* current generator, loop broken at its sense pin
 *------------------------------------------------------------------------------
-* The sense input is broken by a series source, exact here because it drives
-* only the OTA gate. vdda feeds the OTA and its bias alone.
-xv    vdda 0 vref en enb vg va vs vx  vtoi
-xm    vdd 0 vx en enb t6 t5 t4 t3 t2 t1 t0 iout idump ibc ibo  mirror
+* VS is fed from VA through a series source, exact here because VS drives
+* only the OTA gate. Every gate of the array stays on VX inside igen.
+xg    vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 iout ibc ibo va vs  igen
 vinj  vs    va    dc 0 ac 1
 vout  iout  0     0.2
 vbc   ibc   0     0.5
 vbo   ibo   0     0.3
-cwx   vx    0     100f
-cwa   va    0     50f
 
 .control
 set num_threads=1
@@ -37,9 +33,9 @@ set num_threads=1
 optran 0 0 0 100n 150u 0
 op
 let offset_mv = (v(va)-v(vref))*1000
-let vg_mv = v(vg)*1000
-let ota_ua = -i(vdda)*1e6
-print offset_mv vg_mv ota_ua
+let vg_mv = v(xg.vg)*1000
+let igen_idd_ua = -i(vdd)*1e6
+print offset_mv vg_mv igen_idd_ua
 ac dec 40 10 100meg
 let lg = -v(va)/v(vs)
 let mag = db(lg)

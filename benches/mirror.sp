@@ -3,6 +3,11 @@ mirror ratio and trim steps at DC
 * mirror.sp  mirror ratio k and trim steps at DC
 *------------------------------------------------------------------------------
 
+* The mirror is part of the listed cell igen, not a cell of its own, so the
+* deck includes its schematic. It runs on that schematic even once igen is
+* extracted.
+.include $ROOT/blocks/mirror.spice
+
 *------------------------------------------------------------------------------
 * supply, 2.0 uA into the master, output held at mid-ramp
 *------------------------------------------------------------------------------

@@ -1,6 +1,5 @@
 * osc.sp  whole converter at the nominal code
 
-.include $ROOT/blocks/igen.spice
 .include $ROOT/blocks/tsens.spice
 
 *------------------------------------------------------------------------------
@@ -24,7 +23,7 @@ cout  fout  0     50f
 
 .control
 set num_threads=1
-save v(fout) v(xdut.xigen.va) v(vdd)
+save v(fout) v(xdut.va) v(vdd)
 tran 5n 270u 0 100n
 
 * The window opens 80 us after EN and spans 20 periods counted on FOUT.
@@ -35,8 +34,8 @@ let half = vsupply/2
 meas tran t0 when v(fout)=$&half rise=1 td=83u
 meas tran tm when v(fout)=$&half rise=11 td=83u
 meas tran t1 when v(fout)=$&half rise=21 td=83u
-meas tran va_start find v(xdut.xigen.va) at=t0
-meas tran va_end find v(xdut.xigen.va) at=t1
+meas tran va_start find v(xdut.va) at=t0
+meas tran va_end find v(xdut.va) at=t1
 let f_khz = 20/(t1-t0)/1000
 let f_first_half_khz = 10/(tm-t0)/1000
 let f_second_half_khz = 10/(t1-tm)/1000

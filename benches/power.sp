@@ -1,6 +1,5 @@
 * power.sp  supply power while running, nominal code
 
-.include $ROOT/blocks/igen.spice
 .include $ROOT/blocks/tsens.spice
 
 *------------------------------------------------------------------------------

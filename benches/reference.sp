@@ -1,6 +1,5 @@
 * reference.sp  missing and sagging reference
 
-.include $ROOT/blocks/igen.spice
 .include $ROOT/blocks/tsens.spice
 
 *------------------------------------------------------------------------------

@@ -1,7 +1,5 @@
 * startup.sp  V-to-I loop start-up from the disabled state
 
-.include $ROOT/blocks/igen.spice
-
 *------------------------------------------------------------------------------
 * supply ramp with EN tied high, and an EN edge after a settled EN-low state
 *------------------------------------------------------------------------------
@@ -20,8 +18,8 @@ rrefb vr0   vrefb 20k
 *------------------------------------------------------------------------------
 * current generators at the nominal code, loaded as in the converter
 *------------------------------------------------------------------------------
-xga   vdda 0 vrefa ena 0 vdda vdda vdda 0 vdda 0 ia iba ioa  igen
-xgb   vddb 0 vrefb enb 0 vddb vddb vddb 0 vddb 0 ib ibb iob  igen
+xga   vdda 0 vrefa ena 0 vdda vdda vdda 0 vdda 0 ia iba ioa vaa vaa  igen
+xgb   vddb 0 vrefb enb 0 vddb vddb vddb 0 vddb 0 ib ibb iob vab vab  igen
 vouta ia    0     0.2
 voutb ib    0     0.2
 vbca  iba   0     0.5
@@ -36,12 +34,12 @@ vbob  iob   0     0.3
 
 .control
 set num_threads=1
-save v(xga.va) v(xgb.va) v(vrefa) v(vrefb)
+save v(vaa) v(vab) v(vrefa) v(vrefb)
 tran 20n 140u 0 50n
 
 * 1 % of V_REF
-let erra = abs(v(xga.va)-v(vrefa))/v(vrefa)
-let errb = abs(v(xgb.va)-v(vrefb))/v(vrefb)
+let erra = abs(v(vaa)-v(vrefa))/v(vrefa)
+let errb = abs(v(vab)-v(vrefb))/v(vrefb)
 meas tran ta when erra=0.01 cross=last
 meas tran tb when errb=0.01 cross=last
 let ramp_us = ta*1e6
@@ -51,10 +49,10 @@ let settle_us = (ramp_us gt edge_us)*ramp_us + (ramp_us le edge_us)*edge_us
 * 0.01 % of V_REF, against the settled V_A
 * The OTA's offset alone is larger than 0.01 %, so V_A is compared with its
 * own value at the end of the run.
-meas tran vaa_end find v(xga.va) at=139u
-meas tran va_end find v(xgb.va) at=139u
-let fina = abs(v(xga.va)-vaa_end)/v(vrefa)
-let finb = abs(v(xgb.va)-va_end)/v(vrefb)
+meas tran vaa_end find v(vaa) at=139u
+meas tran vab_end find v(vab) at=139u
+let fina = abs(v(vaa)-vaa_end)/v(vrefa)
+let finb = abs(v(vab)-vab_end)/v(vrefb)
 meas tran tfa when fina=1e-4 cross=last
 meas tran tfb when finb=1e-4 cross=last
 let ramp_0p01pct_us = tfa*1e6

@@ -4,10 +4,10 @@
 .subckt ramp VCAP RST VSS
 
 * timing capacitor, top plate on VCAP
-xc1  VCAP VSS  cap_cmim w=40u l=38.88u             ; 2.34 pF each, four give 9.36 pF
-xc2  VCAP VSS  cap_cmim w=40u l=38.88u
-xc3  VCAP VSS  cap_cmim w=40u l=38.88u
-xc4  VCAP VSS  cap_cmim w=40u l=38.88u
+xc1  VCAP VSS  cap_cmim w=40u l=37.96u             ; 2.29 pF each, four give 9.14 pF
+xc2  VCAP VSS  cap_cmim w=40u l=37.96u
+xc3  VCAP VSS  cap_cmim w=40u l=37.96u
+xc4  VCAP VSS  cap_cmim w=40u l=37.96u
 
 * reset switch
 * Two short devices in series: the stack cuts the off-current at fast_hot to

@@ -3,8 +3,8 @@
 *------------------------------------------------------------------------------
 .subckt tsens VDD VSS VREF EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT
 
-* current generator, drawn core
-xigen  VDD VSS VREF EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCAP IBC IBO  igen
+* current generator, drawn core, its sense input VS on V_A
+xigen  VDD VSS VREF EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCAP IBC IBO VA VA  igen
 
 * timing capacitor and reset
 xramp  VCAP RST VSS  ramp

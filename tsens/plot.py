@@ -30,11 +30,26 @@ def sweep(source, target):
     figure.savefig(target)
 
 
+def layout(source, target, title):
+    image = plt.imread(source)
+    height, width = image.shape[:2]
+    figure = plt.figure(figsize=(width / 100, height / 100 + 0.3), dpi=100)
+    axis = figure.add_axes([0, 0, 1, height / (height + 30)])
+    axis.imshow(image)
+    axis.axis("off")
+    figure.suptitle(title, fontsize=9, y=0.995)
+    figure.savefig(target)
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] != "sweep":
-        print("usage: python3 -m tsens.plot sweep SWEEP.csv OUT.png", file=sys.stderr)
+    if len(argv) == 4 and argv[1] == "sweep":
+        sweep(argv[2], argv[3])
+    elif len(argv) == 5 and argv[1] == "layout":
+        layout(argv[2], argv[3], argv[4])
+    else:
+        print("usage: python3 -m tsens.plot sweep SWEEP.csv OUT.png\n"
+              "       python3 -m tsens.plot layout VIEW.png OUT.png TITLE", file=sys.stderr)
         return 2
-    sweep(argv[2], argv[3])
     return 0
 
 

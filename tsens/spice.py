@@ -97,7 +97,6 @@ def converter_deck(corner, codes, window, temp=None, vdd=None, vref=None):
     text = f"""* converter run at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT / 'blocks' / 'igen.spice'}
 .include {ROOT / 'blocks' / 'tsens.spice'}
 {chr(10).join(overrides)}
 .options method=gear reltol=2e-4 abstol=1e-14 chgtol=1e-17
@@ -113,10 +112,10 @@ cout  fout  0     50f
 
 .control
 set num_threads=1
-save v(fout) v(xdut.xigen.va)
+save v(fout) v(xdut.va)
 tran 5n {stop:.9g} 0 100n
 set filetype=binary
-write run.raw v(fout) v(xdut.xigen.va)
+write run.raw v(fout) v(xdut.va)
 .endc
 .end
 """

@@ -153,10 +153,10 @@ test cases in tests/cases from their generator.
 
 | Folder | Content |
 |---|---|
-| blocks/ | one SPICE subcircuit a block: vtoi, mirror, ramp, comp, oneshot, and the levels igen and tsens |
+| blocks/ | one SPICE subcircuit a block: the current generator igen with its parts vtoi and mirror, ramp, comp, oneshot, and the level tsens above them |
 | benches/ | ngspice decks, one a bench |
 | tsens/ | Python product code: raw files and frequency windows, trim search, readout, command benches |
 | tests/ | pytest tests, cases written here in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the converter and of igen alone, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, outside sign-off |
 | doc/ | design review, design failures, crossings, figures |
