@@ -233,7 +233,6 @@ UNITS_PER_ROW = 16
 mirror = [d for d in devices if d["name"].startswith("xmirror_") and d["model"] == "sg13_lv_pmos"]
 unit_groups = {d["name"]: d for d in mirror if d["params"]["l"] == "30u"}
 cascode_groups = {d["name"]: d for d in mirror if d["params"]["l"] == "2u"}
-unit_gate = next(iter(unit_groups.values()))["nets"][1]
 count = {name: int(d["params"]["ng"]) for name, d in unit_groups.items()}
 full_rows = {name: n // UNITS_PER_ROW for name, n in count.items()}
 remainder = {name: n % UNITS_PER_ROW for name, n in count.items() if n % UNITS_PER_ROW}

@@ -8,7 +8,7 @@ FOUT runs at 200 kHz at 27 C after trim and falls by about 0.31 %/K.
 
 A V-to-I loop forces the 0.4 V reference V_REF across an rsil resistor R.
 A cascoded PMOS mirror copies (167 + code)/576 of that current into a
-9.4 pF timing capacitor. A PMOS-input comparator compares the ramp with the
+9.1 pF timing capacitor. A PMOS-input comparator compares the ramp with the
 same V_REF node, and a one-shot, timed by a copy of the loop current
 charging a small capacitor up to V_REF, empties the capacitor and emits one
 FOUT pulse. The period is
@@ -127,36 +127,41 @@ The design values that the trim and the readout use are these.
 | Base leg | 167 units |
 | Nominal code | 58 |
 | Master | 576 units of 0.4u/30u at 3.5 nA |
-| Timing capacitor | 9.36 pF of cap_cmim |
-| R | rsil 0.5u x 14.3 mm, 200 kohm |
+| Timing capacitor | 9.14 pF of cap_cmim, re-centred for the drawn current generator's wiring |
+| R | rsil 0.5u x 14.3 mm, 200 kohm, drawn as 80 serial segments |
 | Reset pulse | about 210 ns at typical, 27 C, ratiometric (comp bench) |
 | Supply current by block | OTA with its bias branch 1.13 uA (loop bench), comparator with its bias leg 0.82 uA (comp bench), typical, 27 C, 2026-12-23; the rest of the 5.63 uA of the power row is the mirror with the master and charging current and the one-shot |
 
 ## Set-up
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
-command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and
-Python 3 with numpy, scipy, matplotlib and pytest. Only a last line of
+command, which runs Magic, Netgen and KLayout's DRC itself), ngspice 45 and
+KLayout 0.30 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3
+with numpy, scipy, matplotlib and pytest. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, signoff/pending.
 
     make sim        # the converter at typical over -40 to 100 C: f against T and its plot
-    make check      # pytest, then signoff run on each configuration in signoff/
+    make layout     # igen drawn from the kit's cells into build/igen.gds
+    make extracted  # its extraction, with each group's fingers joined (build/igen.joined.spice)
+    make check      # pytest, the layout and its extraction, then signoff run on each configuration in signoff/
     make mismatch   # outside CI: mismatch trims at slow_cold and fast_hot, temperature error at typical
     make crossings  # outside CI: the shortest benches at the crossings of the ranges
 
 `make master` fits the master curve (tsens/master_curve.json) to the sweep
 that `make sim` leaves in build/sweep.csv. `make cases` writes the raw-file
-test cases in tests/cases from their generator.
+test cases in tests/cases from their generator, and `make layout-figure`
+the picture of the layout in doc/figures.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | blocks/ | one SPICE subcircuit a block: the current generator igen with its parts vtoi and mirror, ramp, comp, oneshot, and the level tsens above them |
+| layout/ | igen.py, which draws igen from the kit's device cells, and figure.py, which pictures a GDS |
 | benches/ | ngspice decks, one a bench |
-| tsens/ | Python product code: raw files and frequency windows, trim search, readout, command benches |
-| tests/ | pytest tests, cases written here in tests/cases |
+| tsens/ | Python product code: raw files and frequency windows, trim search, readout, command benches, the joining of extracted fingers |
+| tests/ | pytest tests, cases written here in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the converter and of igen alone, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, outside sign-off |
 | doc/ | design review, design failures, crossings, figures |
