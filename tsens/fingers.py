@@ -7,9 +7,13 @@ Magic writes every finger of a drawn transistor as a device of its own, so
 the trim array comes out as about 2,000 devices against the schematic's
 groups. Fingers with the same model, gate, bulk, source-drain pair, length
 and finger width become one device with ng fingers, as the schematic draws
-each group, and keep their summed junctions. Everything else, the wiring
-capacitance included, is copied unchanged. Dummies, with all four
-terminals on one net, carry no current and are left out.
+each group, and keep their summed junctions. Dummies, with all four
+terminals on one net, carry no current and are left out. The serial
+segments of the rsil resistor become one device of the same resistance,
+and the resistor bodies, which Magic writes as floating nets, are dropped.
+The wiring capacitance is otherwise copied unchanged.
+
+Usage: python3 -m tsens.fingers EXTRACTED.spice OUTPUT.spice
 """
 import re
 import sys
