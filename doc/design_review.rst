@@ -262,3 +262,56 @@ review. Each fix is at the cause, and no limit was eased.
        not taken (failures 1.11). The new comparator takes more current
        for its delay.
      - power row; power_stretch stays on the pending list
+
+4 Findings on the plan for the drawn core
+-----------------------------------------
+
+The plan for drawing the current generator was read against the
+converter as it stood after section 3. L1 is A3 above, L4 belongs to the
+trim procedure on counts and L5 split the work. The two below were taken
+into the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - L2
+     - Drawn one device a unit, the trim array has about 2,000 devices
+       against 180 in the schematic, and CI is bound by CPU, so a 2x
+       slower converter run takes CI past 45 minutes and a temperature run
+       near signoff's 30-minute limit.
+     - serious
+     - One extracted converter run was timed against the schematic's as
+       soon as LVS matched. Wider units were rejected: a 6.4 um finger
+       carries 29 % less current per width than the 0.4 um unit (failures
+       5.1). The units stay 0.4 um fingers, and tsens.fingers joins the
+       fingers of each group into one fingered device, never m, and the
+       serial rsil segments into one device of the same resistance
+       (failures 5.2). The kit's solver is kept: KLU was faster but failed
+       an operating point.
+     - osc deck cut at 120 us, typical, 27 C (scratch runs of the committed
+       decks, 2026-12-24): schematic 48.5 s; every finger its own device,
+       not done in 526 s; fingers joined 104 s; fingers and segments joined
+       54.0 s, 1.11 times the schematic. @CPU@
+   * - L3
+     - Once igen is an extracted leaf, vtoi and mirror leave the cell list,
+       the command benches and tsens.spice would define igen twice, and the
+       probes of igen's inner nets (xigen.va) and the loop bench, which
+       broke the loop between vtoi and mirror, no longer find their nets.
+     - serious
+     - igen is one listed leaf cell with its three schematic files, VA and
+       the OTA's sense input VS are its pins, joined at the tsens level, and
+       every bench probes V_A as the pin's net. The loop bench breaks the
+       loop at VS on one igen, so the extracted netlist is broken at the
+       same place, and reads VG as igen's own net xg.vg, which keeps its
+       name in the extraction. The command benches list igen, ramp, comp and
+       oneshot, and tsens.spice no longer includes igen. The mirror bench,
+       which needs the inner node VX, stays on the mirror's schematic. The
+       model's parameters at igen's pins belong to the model.
+     - loop bench on the extracted igen at every corner, -40 and 100 C:
+       @PM@; every converter row on the extracted igen (@CIRUN@)

@@ -87,6 +87,32 @@ a temperature run, the longest (run at 2a4cdd0). The whole of .ci/run took
 31 minutes of wall time at 8646e4f, and 33 minutes at 2a4cdd0, when the
 machine also ran the last mismatch samples below for its first 10 minutes.
 
+### Drawn current generator
+
+igen, the OTA with its bias, the pass device, rsil and the trimmed mirror,
+is drawn by layout/igen.py from the kit's device cells, and every converter
+row runs on its extracted netlist. The figures below are from
+`make extracted` and `signoff run signoff/igen.toml` at @IGENRUN@.
+
+| Item | Value |
+|---|---|
+| Bounding box | @BOX@ (rows igen_area and core_area, reported) |
+| Drawn devices | 2,246 MOS fingers, 80 rsil segments, 5 rhigh, 2 cap_cmim; LVS matches 171 devices and 16 ports |
+| Mirror array | 986 units of 0.4u/30u in 62 rows of 16 between dummy fingers, with a dummy row above and below; the rows of each group alternate about the centre, and the remainders share three mixed rows in the middle |
+| Cascodes | 970 fingers of 0.4u/2u; each binary leg's cascode beside its steering switches and inverter |
+| OTA | input pair and loads interdigitated finger by finger (ABBA) |
+| DRC | no violation in the kit's KLayout deck (antenna and density rules not run) |
+| Extracted netlist | Magic, capacitance only: the fingers of each group joined into one fingered device (84 MOS), the 80 rsil segments into one device of the same resistance, @WIRING@ of wiring capacitance |
+| CPU of one converter run | osc deck cut at 120 us, typical, 27 C: 48.5 s on the schematic, 54.0 s on the extracted core (1.11 times) |
+
+Magic writes every finger as a device of its own. Simulated that way, the
+same run did not finish in 526 s. Wider unit fingers were not taken,
+because a 6.4 um finger carries 29 % less current per width than the
+0.4 um unit and would move the mirror ratio with every corner (design
+failures 5.1 and 5.2). The ramp was re-centred from 9.36 to 9.14 pF for
+the drawn wiring on IOUT and IBO (design failures 5.3), and the master
+curve was refitted to the typical sweep on the extracted core.
+
 ### Mismatch at the corners
 
 `make mismatch` was run on the circuits of commit ac414bf (its two
