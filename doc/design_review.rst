@@ -297,7 +297,11 @@ into the drawn core.
      - osc deck cut at 120 us, typical, 27 C (scratch runs of the committed
        decks, 2026-12-24): schematic 48.5 s; every finger its own device,
        not done in 526 s; fingers joined 104 s; fingers and segments joined
-       54.0 s, 1.11 times the schematic. @CPU@
+       54.0 s, 1.11 times the schematic. In CI at commit 148c145, on a
+       machine shared with make mismatch, a temperature run took 1,129 to
+       1,133 s of CPU, a trim 322 to 495 s and a supply run 499 to 707 s
+       (trims 16 us longer after each code change, failures 5.9), against
+       879 to 899, 236 to 277 and 425 to 469 s on the schematic at 2a4cdd0
    * - L3
      - Once igen is an extracted leaf, vtoi and mirror leave the cell list,
        the command benches and tsens.spice would define igen twice, and the
@@ -314,4 +318,6 @@ into the drawn core.
        which needs the inner node VX, stays on the mirror's schematic. The
        model's parameters at igen's pins belong to the model.
      - loop bench on the extracted igen at every corner, -40 and 100 C:
-       @PM@; every converter row on the extracted igen (@CIRUN@)
+       60.25 deg at worst (fast_hot, 100 C) against 64.1 on the
+       schematic; every converter row on the extracted igen (CI run at
+       commit c0dcfd3)

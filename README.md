@@ -33,80 +33,101 @@ delays are not ratiometric.
 
 ## Results
 
-The table below is from the last whole `signoff run` of signoff/tsens.toml,
-on the schematic with estimated wire loads (the current generator is not
-drawn yet). Every figure is from transistors unless it says otherwise.
+The extracted column is from the last whole `signoff run` of
+signoff/tsens.toml, in which igen is its extracted layout and every other
+block its schematic with estimated wire loads. The schematic column is the
+same commit's circuits with igen simulated from its schematic. Every
+figure is from transistors.
 
-Run: `signoff run signoff/tsens.toml` inside `make check`, by .ci/run on a
-clean clone of main at commit 8646e4f beside the specification's lock, with
-an empty HOME, 2026-12-24: SIGNOFF OPEN, lock check passed. The first run
-at commit 2a4cdd0, away from the lock, gave the same table.
+Extracted core, run: `signoff run signoff/tsens.toml` inside `make check`,
+by .ci/run on a clean clone of main at commit 148c145 beside the
+specification's lock, with an empty HOME, 2026-12-24: SIGNOFF FAIL.
+signoff/igen.toml in the same run: SIGNOFF PASS.
 
-| Row | Limit | Worst (where) | Range over the runs | Status |
+Schematic, run: `signoff sim signoff/tsens.toml BENCH --schematic` for
+every bench that carries a row, at the three corners, circuits of commit
+d434ba2 with the master curve of commit 7015f3e, 2026-12-24. Its trims
+waited 8 us after a code change (16 us since commit 986cbd9, failures 5.9).
+The ramp is centred for the extracted core's wiring, so the schematic runs
+2.3 % fast, picks codes 2 to 111 and misses trim_spare at fast_hot. The
+rows are judged on the extracted core.
+
+| Row | Limit | Schematic: worst (where) | Extracted core: worst (where), range | Status |
 |---|---|---|---|---|
-| temperature_error | ≤ 2.5 °C | 0.349 °C (fast_hot, at −40 °C) | 0.026 (typical) to 0.349 | met |
-| frequency_trimmed | 199.4 to 200.6 kHz | 200.21 kHz (fast_hot) | 199.95 to 200.21; codes 6 (fast_hot), 58, 118 (slow_cold) | met |
-| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.59 kHz (typical, sample 1) | 199.59 to 200.40, 20 samples | met |
-| supply_change | ≤ 0.4 % | 0.141 % (slow_cold) | 0.093 to 0.141 | met |
-| power | ≤ 15 µW | 6.75 µW (typical) | | met |
-| disabled_current | ≤ 100 nA | 62.3 nA (fast_hot, 1.32 V, 100 °C) | | met |
-| oscillation_typical | 194 to 206 kHz | 199.95 kHz (typical, 27 °C) | | met |
-| oscillation_corners | 115 to 350 kHz | 130.59 kHz (slow_cold, 100 °C) | 130.59 to 322.8 | met |
-| loop_phase_margin | ≥ 50° | 63.4° (fast_hot, 100 °C) | 63.4 to 100.5 | met |
-| loop_startup | ≤ 100 µs | 51.4 µs (slow_cold, −40 °C) | 18.7 to 51.4 | met |
-| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | 99.9 to 799 | met |
-| loop_settled_fine (project row) | ≤ 80 µs | 71.4 µs (slow_cold, −40 °C) | 27.7 to 71.4 | met |
-| trim_spare (project row) | ≥ 3 % | 3.16 % (slow_cold) | 3.16 to 30.7 | met |
-| trim_step (project row) | ≤ 0.58 % | 0.551 % (fast_hot) | 0.318 to 0.551 | met |
-| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | 0.2 to 0.6 | met |
-| reset_empty (project row) | ≤ 5 mV | 0.94 mV (slow_cold, −40 °C) | 0.48 to 0.94 | met |
-| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00028 % (slow_cold, −40 °C) | | met |
-| temperature_error_stretch | ≤ 1.0 °C | 0.349 °C (fast_hot) | | met |
-| power_stretch | ≤ 6 µW | 6.75 µW (typical) | | missed, pending |
-| untrimmed_frequency | reported | 199.95 kHz (typical) | 160.18 to 256.58 | measured |
-| untrimmed_frequency_mismatch | reported | | 199.39 to 201.40, 20 samples | measured |
-| trim_residual | reported | 0.106 % (fast_hot) | −0.023 to 0.106 | measured |
+| temperature_error | ≤ 2.5 °C | 0.331 °C (fast_hot) | 1 of 3 runs gave no value: at fast_hot vdd=1.2, the command of bench tempco had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/tsens/spec/tempco/fast_hot_vdd_1.2/command.log | error |
+| frequency_trimmed | 199.4 to 200.6 kHz | 199.68 kHz (slow_cold); codes 2, 53, 111 | 199.7 kHz (slow_cold 27), 199.7 to 200.2 | met |
+| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 200.41 kHz (typical, sample 9), 199.60 to 200.41 | 200.4 kHz (typical 27 sample 13), 199.7 to 200.4 | met |
+| supply_change | ≤ 0.4 % | 0.142 % (slow_cold) | 0.1361 % (slow_cold 27), 0.08383 to 0.1361 | met |
+| power | ≤ 15 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | met |
+| disabled_current | ≤ 100 nA | 62.3 nA (fast_hot, 1.32 V, 100 °C) | 62.96 nA (fast_hot 100 1.32) | met |
+| oscillation_typical | 194 to 206 kHz | 204.41 kHz (typical, 27 °C) | 199.8 kHz (typical 27) | met |
+| oscillation_corners | 115 to 350 kHz | 133.52 kHz (slow_cold, 100 °C) | 130.7 kHz (slow_cold 100), 130.7 to 321.6 | met |
+| loop_phase_margin | ≥ 50° | 64.1° (fast_hot, 100 °C) | 60.25° (fast_hot 100), 60.25 to 98.92 | met |
+| loop_startup | ≤ 100 µs | 51.4 µs (slow_cold, −40 °C) | 58 µs (slow_cold -40), 22.21 to 58 | met |
+| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | 99.93 mV (slow_cold -40), 99.93 to 799.4 | met |
+| loop_settled_fine (project row) | ≤ 80 µs | 71.4 µs (slow_cold, −40 °C) | 78.06 µs (slow_cold -40), 32.27 to 78.06 | met |
+| trim_spare (project row) | ≥ 3 % | 1.20 % (fast_hot), missed: the ramp is centred for the extracted core | 3.158 % (slow_cold 27), 3.158 to 30.67 | met |
+| trim_step (project row) | ≤ 0.58 % | 0.564 % (fast_hot) | 0.5512 % (fast_hot 27), 0.2737 to 0.5512 | met |
+| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | 0.6 ns (slow_cold 100), 0.2 to 0.6 | met |
+| reset_empty (project row) | ≤ 5 mV | 0.94 mV (slow_cold, −40 °C) | 0.9243 mV (slow_cold -40), 0.5705 to 0.9243 | met |
+| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00027 % (slow_cold, −40 °C) | 0.0001817 % (slow_cold -40), -0.0001761 to 0.0001817 | met |
+| temperature_error_stretch | ≤ 1.0 °C | 0.331 °C (fast_hot) | 1 of 3 runs gave no value: at fast_hot vdd=1.2, the command of bench tempco had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/tsens/spec/tempco/fast_hot_vdd_1.2/command.log | not measured |
+| power_stretch | ≤ 6 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | missed, pending |
+| igen_startup (signoff/igen.toml) | ≤ 100 µs | 51.4 µs (loop_startup, same deck) | 58.0 µs (slow_cold −40), 22.2 to 58.0 | met |
+| untrimmed_frequency | reported | 204.41 kHz (typical), 163.77 to 262.26 | 199.8 kHz (typical 27), 160.3 to 255.7 | measured |
+| untrimmed_frequency_mismatch | reported | 203.83 to 205.89, 20 samples | 200.7 kHz (typical 27 sample 1), 198.5 to 201.2 | measured |
+| trim_residual | reported | −0.160 to 0.116 % | -0.1215 % (typical 27), -0.1288 to 0.1022 | measured |
+| core_area, igen_area | reported | | 5.349e+05 µm² (the bounding box of igen) | measured |
 | quantization_step, model_agreement | | | | not built, pending |
 | counter rows (bench, X/Z, setup, hold, route) | | | | not built, pending |
-| core_area | reported | | | igen not drawn |
 
-The same run's extra benches, which carry no row: V_CAP leakage at fast_hot,
-fast-corner code 6, 0.043 % of the 591 nA charging current on average and
-0.57 % at worst (switch leakage 0.84 nA); the reference bench at typical
-holds FOUT at 0 V and RST at 1.2 V for V_REF of 0 V and 0.2 V; V_REF
-rejection at typical: f is 199.84, 199.95 and 200.07 kHz at V_REF −5 %,
-nominal and +5 %, a change of 0.116 %; the mirror bench over 20 samples at
-typical gives the base-to-master ratio a sigma of 0.09 % and the largest
-code step 1.03 to 1.41 LSB. signoff notes that the operating points of
-the osc, loop, startup and comp benches converged only through ngspice's
-transient fallback; the loop bench takes its operating point from a
-start-up transient on purpose, and the others judge only transient
-figures or the comp bench's offset sweep. The command benches took 236 to
-277 s of CPU for a trim, 425 to 469 s for a supply run and 879 to 899 s for
-a temperature run, the longest (run at 2a4cdd0). The whole of .ci/run took
-31 minutes of wall time at 8646e4f, and 33 minutes at 2a4cdd0, when the
-machine also ran the last mismatch samples below for its first 10 minutes.
+The extra benches of the run at 148c145, which carry no row: V_CAP leakage
+at fast_hot, fast-corner code 6, 0.043 % of the 591 nA charging current
+on average and 0.57 % at worst (switch leakage 0.84 nA); the reference
+bench at typical holds FOUT at 0 V and RST at 1.2 V for V_REF of 0 V and
+0.2 V; V_REF rejection at typical: f is 199.63, 199.76 and 199.87 kHz at
+V_REF −5 %, nominal and +5 %, a change of 0.121 %; the mirror bench, on the
+mirror's schematic, over 20 samples at typical gives the base-to-master
+ratio a sigma of 0.09 % and the largest code step 1.03 to 1.41 LSB.
+signoff labels the rows of the decks that include blocks/tsens.spice (the
+converter level, with its estimated wire loads) as measured on the
+schematic, although igen in them is the extracted netlist: each run's
+cells.spice opens with "igen, extracted by the project", and signoff's
+notes list ramp, comp and oneshot as the blocks simulated from their
+SPICE netlists. The loop and startup rows, on igen alone, are labelled
+configured. signoff notes that the operating points of the osc, loop,
+startup and comp benches converged only through ngspice's transient
+fallback; the loop bench takes its operating point from a start-up
+transient on purpose, and the others judge only transient figures or the
+comp bench's offset sweep. In the run at 148c145, which shared the
+machine with make mismatch, the command benches took 289 to 495 s of CPU
+for a trim, 499 to 707 s for a supply run and 1,129 to 1,133 s for a
+temperature run, and the temperature run at fast_hot passed signoff's
+30-minute limit, so that run ended in SIGNOFF FAIL with no value for
+temperature_error at fast_hot. Temperature runs may now take 45 minutes.
+@CI2@
 
 ### Drawn current generator
 
 igen, the OTA with its bias, the pass device, rsil and the trimmed mirror,
 is drawn by layout/igen.py from the kit's device cells, and every converter
 row runs on its extracted netlist. The figures below are from
-`make extracted` and `signoff run signoff/igen.toml` at @IGENRUN@.
+`make extracted` and `signoff run signoff/igen.toml` in the CI run at commit
+c0dcfd3 (SIGNOFF PASS).
 
 | Item | Value |
 |---|---|
-| Bounding box | @BOX@ (rows igen_area and core_area, reported) |
+| Bounding box | 624.8 × 856.1 µm, 534,894 µm² (rows igen_area and core_area, reported) |
 | Drawn devices | 2,246 MOS fingers, 80 rsil segments, 5 rhigh, 2 cap_cmim; LVS matches 171 devices and 16 ports |
 | Mirror array | 986 units of 0.4u/30u in 62 rows of 16 between dummy fingers, with a dummy row above and below; the rows of each group alternate about the centre, and the remainders share three mixed rows in the middle |
 | Cascodes | 970 fingers of 0.4u/2u; each binary leg's cascode beside its steering switches and inverter |
 | OTA | input pair and loads interdigitated finger by finger (ABBA) |
 | DRC | no violation in the kit's KLayout deck (antenna and density rules not run) |
-| Extracted netlist | Magic, capacitance only: the fingers of each group joined into one fingered device (84 MOS), the 80 rsil segments into one device of the same resistance, @WIRING@ of wiring capacitance |
+| Extracted netlist | Magic, capacitance only: the fingers of each group joined into one fingered device (84 MOS), the 80 rsil segments into one device of the same resistance, 17.3 pF of wiring capacitance |
 | CPU of one converter run | osc deck cut at 120 us, typical, 27 C: 48.5 s on the schematic, 54.0 s on the extracted core (1.11 times) |
 
 Magic writes every finger as a device of its own. Simulated that way, the
-same run did not finish in 526 s. Wider unit fingers were not taken,
+same run was stopped unfinished after 526 s. Wider unit fingers were not taken,
 because a 6.4 um finger carries 29 % less current per width than the
 0.4 um unit and would move the mirror ratio with every corner (design
 failures 5.1 and 5.2). The ramp was re-centred from 9.36 to 9.14 pF for
@@ -115,19 +136,27 @@ curve was refitted to the typical sweep on the extracted core.
 
 ### Mismatch at the corners
 
-`make mismatch` was run on the circuits of commit ac414bf (its two
-commands, the temperature runs after the master curve of commit e5b5b99),
-seed 101, ngspice, 2026-12-24. Every sample oscillated and trimmed into
-range, and every sample's temperature error is within 2.5 °C.
+`make mismatch` (seed 101) was run twice. On the schematic it ran on the
+circuits of commit ac414bf, the temperature runs after the master curve of
+commit e5b5b99, 2026-12-24. On the extracted core it ran at commit 986cbd9
+(trims 16 us after each code change) with the master curve of commit
+7015f3e, 2026-12-24. The extracted core's temperature runs were stopped
+after 5 of their 10 samples had reached 50 or 75 °C, to free the machine
+for CI, and the other 5 samples were not run. An earlier pass of the
+extracted trims, with 8 us after each code change, lost 3 of its 20
+samples to unsettled windows (design failures 5.9).
 
-| Run | Samples | Result |
-|---|---|---|
-| trim at slow_cold | 10 | f 199.70 to 200.26 kHz, codes 114 to 125 |
-| trim at fast_hot | 10 | f 199.54 to 200.47 kHz, codes 4 to 8 |
-| temperature error at typical, −40 to 100 °C | 10 | 0.05 to 0.53 °C; readings at −40 °C with a sigma of 0.35 °C |
+| Run | Samples | Schematic | Extracted core |
+|---|---|---|---|
+| trim at slow_cold | 10 | f 199.70 to 200.26 kHz, codes 114 to 125 | f 199.82 to 200.28 kHz, codes 114 to 124, untrimmed 157.3 to 162.5 kHz |
+| trim at fast_hot | 10 | f 199.54 to 200.47 kHz, codes 4 to 8 | f 199.64 to 200.43 kHz, codes 4 to 8, untrimmed 253.0 to 257.3 kHz |
+| temperature error at typical, −40 to 100 °C | 10 | 0.05 to 0.53 °C; readings at −40 °C with a sigma of 0.35 °C | 5 samples, −40 to 50 °C at least: 0.10 to 0.52 °C |
 
-A trim took 236 to 420 s of CPU and a temperature run 868 to 1052 s,
-on a machine shared with other runs. The untrimmed frequency's sigma over
+Every sample oscillated and trimmed into range, and every temperature
+error that was measured is within 2.5 °C. On the extracted core a trim
+took 282 to 495 s of CPU.
+On the schematic a trim took 236 to 420 s of CPU and a temperature run
+868 to 1052 s, on a machine shared with other runs. The untrimmed frequency's sigma over
 mismatch at typical, nominal code, is 0.73 % over the 20 samples of seed
 101 (comp bench, period at code 58) and 0.28 % over CI's 20 samples of the
 default seed. Its parts, from the seed-101 samples: comparator offset,
