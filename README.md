@@ -122,6 +122,7 @@ c0dcfd3 (SIGNOFF PASS).
 | Mirror array | 986 units of 0.4u/30u in 62 rows of 16 between dummy fingers, with a dummy row above and below; the rows of each group alternate about the centre, and the remainders share three mixed rows in the middle |
 | Cascodes | 970 fingers of 0.4u/2u; each binary leg's cascode beside its steering switches and inverter |
 | OTA | input pair and loads interdigitated finger by finger (ABBA) |
+| Pass device and rsil | the pass device is drawn in the OTA's device row, not beside the master, whose 576 units are spread over 36 rows of the array; rsil is 80 serial segments of the kit's cell, 177.455 um each |
 | DRC | no violation in the kit's KLayout deck (antenna and density rules not run) |
 | Extracted netlist | Magic, capacitance only: the fingers of each group joined into one fingered device (84 MOS), the 80 rsil segments into one device of the same resistance, 17.3 pF of wiring capacitance |
 | CPU of one converter run | osc deck cut at 120 us, typical, 27 C: 48.5 s on the schematic, 54.0 s on the extracted core (1.11 times) |
