@@ -287,8 +287,8 @@ into the drawn core.
        near signoff's 30-minute limit.
      - serious
      - One extracted converter run was timed against the schematic's as
-       soon as LVS matched. Wider units were rejected: a 6.4 um finger
-       carries 29 % less current per width than the 0.4 um unit (failures
+       soon as LVS matched. Wider units were rejected: the 0.4 um unit
+       carries 29 % more current per width than a 6.4 um finger (failures
        5.1). The units stay 0.4 um fingers, and tsens.fingers joins the
        fingers of each group into one fingered device, never m, and the
        serial rsil segments into one device of the same resistance

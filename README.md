@@ -129,8 +129,8 @@ c0dcfd3 (SIGNOFF PASS).
 
 Magic writes every finger as a device of its own. Simulated that way, the
 same run was stopped unfinished after 526 s. Wider unit fingers were not taken,
-because a 6.4 um finger carries 29 % less current per width than the
-0.4 um unit and would move the mirror ratio with every corner (design
+because the 0.4 um unit carries 29 % more current per width than a
+6.4 um finger, a ratio that moves with every corner (design
 failures 5.1 and 5.2). The ramp was re-centred from 9.36 to 9.14 pF for
 the drawn wiring on IOUT and IBO (design failures 5.3), and the master
 curve was refitted to the typical sweep on the extracted core.
