@@ -110,7 +110,8 @@ for a trim, 499 to 707 s for a supply run and 1,129 to 1,133 s for a
 temperature run, and the temperature run at fast_hot passed signoff's
 30-minute limit, so that run ended in SIGNOFF FAIL with no value for
 temperature_error at fast_hot. Temperature runs may now take 45 minutes.
-@CI2@
+In the .ci/run at c0dcfd3, alone on the machine, a temperature run took
+965 to 1,126 s of CPU.
 
 ### Drawn current generator
 
