@@ -116,7 +116,7 @@ def chains(lines, ports):
         for index, node in neighbours.get(start, []):
             if index in dropped:
                 continue
-            path, length = [index], 0.0
+            path = [index]
             while node in inner:
                 chain_of[node] = len(joined)
                 index, node = next((i, n) for i, n in neighbours[node] if i not in path)
@@ -129,7 +129,7 @@ def chains(lines, ports):
             width = number(params["w"])
             length = sum(number(dict(w.split("=", 1) for w in resistors[i][5:])["l"]) for i in path)
             length += (len(path) - 1) * 2 * RSIL_HEADS * (width + 10e-9) / (width * RSIL_SHEET)
-            joined.append((start, node, words[3], width, length, len(path)))
+            joined.append((start, node, words[3], width, length))
 
     out, moved = [], OrderedDict()
     for index, line in enumerate(lines):
@@ -154,7 +154,7 @@ def chains(lines, ports):
     for count, ((a, b), value) in enumerate(moved.items()):
         out.insert(last_line, f"Cchain{count} {a} {b} {value:.5g}")
     last_line = max(i for i, line in enumerate(out) if line.lower().startswith(".ends"))
-    for count, (first, last, bulk, width, length, segments) in enumerate(joined):
+    for count, (first, last, bulk, width, length) in enumerate(joined):
         out.insert(last_line, f"Xrsil{count} {first} {last} {bulk} rsil w={width * 1e6:.4g}u "
                               f"l={length * 1e6:.6g}u")
     return out
