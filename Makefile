@@ -44,6 +44,7 @@ layout-figure: layout
 # raw-file test cases, committed with their generator
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/counts/make_counts.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -100,3 +100,12 @@ def test_step_needs_readings_on_both_sides():
     result = search(measuring(period, []), BASE, NOMINAL, TARGET)
     with pytest.raises(TrimError, match="both sides"):
         result.step_pct
+
+
+def test_exact_tie_keeps_the_lower_code():
+    # 500 Hz a code about 60.5, so codes 60 and 61 sit exactly 250 Hz either side
+    def measure(codes):
+        return [TARGET + (code - 60.5) * 500.0 for code in codes]
+    result = search(measure, BASE, NOMINAL, TARGET)
+    assert result.code == 60
+    assert result.residual_pct == pytest.approx(-0.125)

@@ -11,12 +11,24 @@ one-point trim the readout divides the stored 27 C reading by every reading.
 """
 
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 CURVE_FILE = Path(__file__).with_name("master_curve.json")
+
+# Valid range of a 20 ms count. The frequencies are the whole converter with
+# the extracted core, trimmed at 27 C, from the CI run at commit c0dcfd3. At
+# 100 C slow_cold is the slowest corner (typical 163.07 kHz, fast_hot
+# 163.515 kHz), and at -40 C fast_hot is the fastest (typical 251.552 kHz,
+# slow_cold 251.668 kHz).
+WINDOW_S          = 0.020
+SLOWEST_100C_HZ   = 162.966e3
+FASTEST_M40C_HZ   = 251.781e3
+VALID_COUNTS      = (math.ceil(0.9 * SLOWEST_100C_HZ * WINDOW_S),       # 2934
+                     math.floor(1.1 * FASTEST_M40C_HZ * WINDOW_S))      # 5539
 
 
 class ReadoutError(Exception):
@@ -92,7 +104,7 @@ def stored_reading(counts):
     return float(counts.mean())
 
 
-def temperature_from_count(count, stored, overflow, valid, curve):
+def temperature_from_count(count, stored, overflow, valid=VALID_COUNTS, curve=None):
     """Temperature of one 20 ms count.
 
     valid is (lowest, highest) count the macro can give: 0.9 times the count
@@ -102,8 +114,15 @@ def temperature_from_count(count, stored, overflow, valid, curve):
     """
     if overflow:
         raise ReadoutError("counter overflow")
+    if count == 0:
+        raise ReadoutError(f"count 0, FOUT held by a missing reference, "
+                           f"outside the valid range {valid[0]} to {valid[1]}")
+    if not stored > 0:
+        raise ReadoutError(f"stored reading {stored} is not a positive count")
     if not valid[0] <= count <= valid[1]:
         raise ReadoutError(f"count {count} outside the valid range {valid[0]} to {valid[1]}")
+    if curve is None:
+        curve = load()
     return float(curve.temperature(count / stored))
 
 

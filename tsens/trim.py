@@ -111,6 +111,8 @@ def search(measure, base, nominal, target_hz=200e3, span=32):
     else:
         raise TrimError("search did not close inside the code range")
 
+    # Nearest code. An exact tie, which only sums of counts can give, keeps
+    # the lower code.
     in_range = bool(below) and bool(above)
     code = min(readings, key=lambda c: (abs(readings[c] - target_hz), c))
     return TrimResult(code, readings[code], fit[nominal], target_hz, in_range,
