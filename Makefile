@@ -5,7 +5,7 @@ PYTHON  ?= python3
 export TSENS_PYTHON := $(PYTHON)
 CONFIG  := signoff/tsens.toml
 
-.PHONY: all sim master check test signoff extras mismatch crossings cases layout extracted layout-figure clean
+.PHONY: all sim master check test signoff extras mismatch crossings cases layout extracted layout-figure flow-figure cosim results figures clean
 
 all: check
 
@@ -41,6 +41,22 @@ layout-figure: layout
 	$(PYTHON) -m tsens.plot layout build/igen_view.png doc/figures/igen_layout.png \
 	  "igen, drawn by layout/igen.py; picture by make layout-figure"
 
+# the routed counter's picture, from the GDS of the flow bench's last run
+flow-figure:
+	$(KLAYOUT) -r flow/figure.py -rd gds=build/flow/results/ihp-sg13g2/tcount/base/6_final.gds \
+	  -rd png=build/tcount_view.png
+	$(PYTHON) -m tsens.plot layout build/tcount_view.png doc/figures/tcount_routed.png \
+	  "tcount, routed by flow/run.sh; picture by make flow-figure"
+
+# datasheet tables from the last whole signoff run and make mismatch, and
+# the figures drawn from the committed tables; RUN names the run
+results:
+	$(PYTHON) -m tsens.results collect --signoff build/signoff/tsens \
+	  --mismatch build/mismatch/trim build/mismatch/tempco --run "$(RUN)" --output doc/results
+
+figures:
+	$(PYTHON) -m tsens.plot datasheet doc/results doc/figures
+
 # raw-file test cases, committed with their generator
 cases:
 	$(PYTHON) tests/cases/make_cases.py
@@ -50,20 +66,36 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; FAIL and ERROR stop make
-signoff:
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config | tee build/signoff.log; \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+CONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+signoff: $(addprefix signoff-,$(CONFIGS))
+
+signoff-%:
+	mkdir -p build
+	signoff run signoff/$*.toml | tee build/signoff-$*.log
+	tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# tcount for the mixed-signal bench: the product's settling and a window of
+# 192 cycles (100 us) in place of 38,400
+cosim: build/tcount_cosim.vvp
+build/tcount_cosim.vvp: rtl/tcount.sv
+	mkdir -p build
+	iverilog -g2012 -P tcount.SETTLE=256 -P tcount.WINDOW=192 -o $@ rtl/tcount.sv
 
 # benches that carry no row: VCAP leakage at fast_hot, a missing and a
 # sagging reference, the V_REF rejection that shows the ratiometric design,
-# and the mirror's ratio and trim steps over 20 mismatch samples
-extras:
+# the mirror's ratio and trim steps over 20 mismatch samples, and the
+# comparator and V_A noise behind the datasheet's jitter estimate
+extras: extra-mirror extra-leakage extra-reference extra-rejection extra-noise
+extra-mirror:
 	signoff sim $(CONFIG) mirror --corner typical --samples 20 --out build/extra_mirror
+extra-leakage:
 	signoff sim $(CONFIG) leakage --corner fast_hot --out build/extra_leakage
+extra-reference:
 	signoff sim $(CONFIG) reference --corner typical --out build/extra_reference
+extra-rejection:
 	signoff sim $(CONFIG) rejection --corner typical --out build/extra_rejection
+extra-noise:
+	signoff sim $(CONFIG) noise --corner typical --out build/extra_noise
 
 # Mismatch at the corners, outside CI: trims at slow_cold and fast_hot, and
 # the temperature error at typical, 10 samples each on a seed of their own.
@@ -84,11 +116,13 @@ crossings:
 	signoff sim crossings/tsens.toml oneshot --corner $(CROSSINGS) \
 	  --at temp=-40,100 --out build/crossings/oneshot
 
+# The extras and the drawn core's configuration share the machine, then the
+# converter's configuration runs alone on it.
 check: test
 	mkdir -p build
-	$(MAKE) extracted
-	$(MAKE) extras
-	$(MAKE) signoff
+	$(MAKE) extracted cosim
+	$(MAKE) -j5 extras $(addprefix signoff-,$(filter-out tsens,$(CONFIGS)))
+	$(MAKE) signoff-tsens
 
 clean:
 	rm -rf build
