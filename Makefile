@@ -5,7 +5,7 @@ PYTHON  ?= python3
 export TSENS_PYTHON := $(PYTHON)
 CONFIG  := signoff/tsens.toml
 
-.PHONY: all sim master check test signoff extras mismatch crossings cases layout extracted layout-figure flow-figure cosim results figures clean
+.PHONY: all sim master params check test signoff extras mismatch crossings cases layout extracted layout-figure flow-figure cosim results figures clean
 
 all: check
 
@@ -22,6 +22,15 @@ master: build/sweep.csv
 
 build/sweep.csv:
 	$(MAKE) sim
+
+# the model's parameter files at the three corners, from the block benches
+# on the drawn igen, for the logic bench; they are committed
+PARAM_CORNERS := typical slow_cold fast_hot
+params: $(addprefix params-,$(PARAM_CORNERS))
+params-%:
+	signoff sim $(CONFIG) params --corner $* --out build/params/$*
+	mkdir -p model/params
+	cp build/params/$*/spec/params/$*/model.par model/params/$*.par
 
 # igen drawn from the kit's cells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -n sg13g2 -zz
@@ -61,6 +70,7 @@ figures:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/counts/make_counts.py
+	$(PYTHON) tests/cases/model/make_model_cases.py
 
 test:
 	$(PYTHON) -m pytest -q tests
