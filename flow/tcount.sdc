@@ -6,8 +6,9 @@
 create_clock -name CLK -period 520.833 [get_ports CLK]
 
 # FOUT clocks the toggle flip-flop and is given a clock of its own, so that
-# the toggle's paths and its pulse width (10 ns at the shortest, 350 kHz at
-# the fastest) are timed rather than left unconstrained.
+# the toggle's paths and its pulse width are timed rather than left
+# unconstrained: 350 kHz, above the fastest corner's 322 kHz, and 10 ns
+# high, under the shortest pulse of 143 ns in the model's parameter files.
 create_clock -name FOUT -period 2857.0 -waveform {0 10} [get_ports FOUT]
 
 # The toggle reaches CLK only through the two-flop synchroniser, so no path

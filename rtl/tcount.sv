@@ -20,8 +20,9 @@ module tcount #(
   localparam int WIDTH = $clog2(SETTLE > WINDOW ? SETTLE : WINDOW);
 
   // FOUT domain
-  // FOUT pulses are 10 to 45 ns wide, shorter than a CLK period, so each
-  // one toggles a flip-flop and CLK counts the toggles.
+  // FOUT pulses are 143 to 348 ns wide (the one-shot's pulse in the model's
+  // parameter files of the three corners), shorter than a CLK period, so
+  // each one toggles a flip-flop and CLK counts the toggles.
   logic toggle;
 
   always_ff @(posedge FOUT or negedge RST_N)
