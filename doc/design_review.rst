@@ -321,3 +321,47 @@ into the drawn core.
        60.25 deg at worst (fast_hot, 100 C) against 64.1 on the
        schematic; every converter row on the extracted igen (CI run at
        commit c0dcfd3)
+
+5 Findings on the plan for the model and the counter
+----------------------------------------------------
+
+The plan's model, counter and trim on counts were read against the drawn
+core. L3 is the part of the finding above that belongs to the model, and
+L4 was taken into the counter and the trim. Both are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - L3
+     - With igen drawn and extracted flat, the model cannot take I_ref in
+       rsil or k from the mirror's inner nodes, which have no names in the
+       extracted netlist.
+     - serious
+     - The model's block benches (benches/model/) take igen at its pins:
+       the charging current at IOUT against code and temperature, averaged
+       over the ramp, gives k(code) referred to code 58 and R, and
+       V_A - V_REF at the VA pin the loop's offset. C comes from the ramp
+       loaded by the comparator and the mirror's output, and the delays
+       from the comparator in its loop and the one-shot.
+     - model bench at typical, 2026-12-24: 0.059 % at 27 C, 0.017 % at
+       -40 C and 0.081 % at 100 C against the transistors; every corner in
+       CI at commit @CI@
+   * - L4
+     - With SEN dropped after every window, FOUT's phase at the window
+       start repeats, the four counts at a code are equal and their mean
+       keeps a whole count of error. Codes at -0.324 % and +0.276 % can both
+       read 12 counts off target, and a tie kept on the lower code misses
+       ±0.3 %.
+     - serious
+     - tcount keeps SEN high while START is held and runs its windows back
+       to back, so the phase walks. The trim decides between the two codes
+       that bracket 200 kHz on the sum of four counts, and keeps the lower
+       code only on an exact tie of the sums.
+     - tests/test_counts.py, the tie with locked and with walking phase;
+       the logic bench's four back-to-back windows (CI at commit @CI@)

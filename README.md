@@ -83,8 +83,12 @@ rows are judged on the extracted core.
 | untrimmed_frequency_mismatch | reported | 203.83 to 205.89, 20 samples | 200.7 kHz (typical 27 sample 1), 198.5 to 201.2 | measured |
 | trim_residual | reported | −0.160 to 0.116 % | -0.1215 % (typical 27), -0.1288 to 0.1022 | measured |
 | core_area, igen_area | reported | | 5.349e+05 µm² (the bounding box of igen) | measured |
-| quantization_step, model_agreement | | | | not built, pending |
-| counter rows (bench, X/Z, setup, hold, route) | | | | not built, pending |
+| quantization_step (model) | ≤ 0.2 °C | | @QW@; CI at @CI@ | met |
+| model_agreement (model against transistors, 27 °C) | ≤ 1 % | | @AW@; CI at @CI@ | met |
+| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | | @LF@ and @LU@; CI at @CI@ | met |
+| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | | @FS@ and @FH@; CI at @CI@ | met |
+| counter_route_violations | 0 | | @FR@; CI at @CI@ | met |
+| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | | @CC@; CI at @CI@ | met |
 
 The extra benches of the run at 148c145, which carry no row: V_CAP leakage
 at fast_hot, fast-corner code 6, 0.043 % of the 591 nA charging current
@@ -194,12 +198,37 @@ The design values that the trim and the readout use are these.
 | Reset pulse | about 210 ns at typical, 27 C, ratiometric (comp bench) |
 | Supply current by block | OTA with its bias branch 1.13 uA (loop bench), comparator with its bias leg 0.82 uA (comp bench), typical, 27 C, 2026-12-23; the rest of the 5.63 uA of the power row is the mirror with the master and charging current and the one-shot |
 
+### Model and counter
+
+The real-number model (model/tsens_model.sv) takes its parameters from
+block benches at each corner, and the counter tcount (rtl/tcount.sv) is
+checked around it in Icarus, in ngspice's d_cosim on the transistor
+converter, and through the kit's OpenROAD flow. Their figures are from the
+.ci/run at commit @CI@, and the datasheet gives them in full.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| model against transistors at 27 °C | @M3T@ | @S3T@ | @F3T@ |
+| quantization step, worst from −40 to 100 °C | @QT@ | @QS@ | @QF@ |
+
+The flow gives @FC@ on @FD@. The logic bench checks @LW@ windows, and
+the reset test @LR@ outputs.
+
+## Datasheet
+
+doc/datasheet.rst is the macro's datasheet: its technique, pins, operating
+conditions, every row of the specification with the run that made it, the
+trim procedure and readout on counts, the counter's timing, the model, the
+noise estimate, the layout and what is not verified.
+
 ## Set-up
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
 command, which runs Magic, Netgen and KLayout's DRC itself), ngspice 45 and
 KLayout 0.30 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3
-with numpy, scipy, matplotlib and pytest. Only a last line of
+with numpy, scipy, matplotlib and pytest, and for the counter Icarus
+Verilog (iverilog, vvp), Yosys and OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, signoff/pending.
 
@@ -210,7 +239,14 @@ everything that failed is on the pending list, signoff/pending.
     make mismatch   # outside CI: mismatch trims at slow_cold and fast_hot, temperature error at typical
     make crossings  # outside CI: the shortest benches at the crossings of the ranges
 
-`make master` fits the master curve (tsens/master_curve.json) to the sweep
+The trim and the readout work on 20 ms count files of four back-to-back
+windows at a code (the format is in tsens/counts.py):
+
+    python -m tsens.counts trim FILE              # next codes to read, or the code, residual and stored 27 C reading
+    python -m tsens.counts read FILE --stored N   # temperature of each count against the stored reading N
+
+`make params` writes the model's parameter files in model/params/ from
+its block benches at the three corners. `make master` fits the master curve (tsens/master_curve.json) to the sweep
 that `make sim` leaves in build/sweep.csv. `make cases` writes the raw-file
 test cases in tests/cases from their generator, and `make layout-figure`
 the picture of the layout in doc/figures.
@@ -221,9 +257,12 @@ the picture of the layout in doc/figures.
 |---|---|
 | blocks/ | one SPICE subcircuit a block: the current generator igen with its parts vtoi and mirror, ramp, comp, oneshot, and the level tsens above them |
 | layout/ | igen.py, which draws igen from the kit's device cells, and figure.py, which pictures a GDS |
-| benches/ | ngspice decks, one a bench |
-| tsens/ | Python product code: raw files and frequency windows, trim search, readout, command benches, the joining of extracted fingers |
+| benches/ | ngspice decks, one a bench, with the model's block benches in benches/model and the counter's Icarus benches in benches/logic |
+| tsens/ | Python product code: raw files and frequency windows, trim search, count files and the trim on counts, readout, command benches, the model's parameters and benches, the joining of extracted fingers |
 | tests/ | pytest tests, cases written here in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the converter and of igen alone, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, outside sign-off |
-| doc/ | design review, design failures, crossings, figures |
+| model/ | the real-number model, its bench with the counter, and its parameter files of the three corners (written by make params) |
+| rtl/ | tcount, the 20 ms counter |
+| flow/ | the OpenROAD flow's configuration, SDC and script for tcount |
+| doc/ | datasheet, design review, design failures, crossings, results tables and figures |
