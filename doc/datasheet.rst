@@ -25,8 +25,10 @@ made it. The runs are identified by commit:
        with an empty HOME, 2026-12-24. It ran the analog circuits of CI
        c0dcfd3 unchanged, and with them the model, the counter and its flow
    * - mismatch 101
-     - ``make mismatch`` (seed 101, 10 samples a run), outside CI, at
-       commit @MM@ for the temperature runs and 986cbd9 for the trims
+     - ``make mismatch`` (seed 101, 10 samples a run), outside CI: the
+       trims at slow_cold and fast_hot at commit 986cbd9, the temperature
+       runs at typical at commit 5d88dbe, whose circuits are those of
+       CI c0dcfd3
    * - schematic d434ba2
      - ``signoff sim signoff/tsens.toml BENCH --schematic`` at the three
        corners, igen from its schematic, commit d434ba2
@@ -198,7 +200,7 @@ one-point trim at 27 °C, at 1.2 V.
      - CI c0dcfd3
    * - Temperature error over mismatch, -40 to 100 °C
      - ±2.5 °C
-     - @MMW@
+     - 0.516 °C (sample 4, -40 °C); 0.101 to 0.516 over 10 samples
      - 10 samples
      - extracted
      - mismatch 101
@@ -545,10 +547,10 @@ below.
    * - detailed-route violations
      - @FR@
      - CI @CI@
-   * - cells, of which flip-flops
+   * - standard cells
      - @FC@
      - CI @CI@
-   * - die area
+   * - die area, µm²
      - @FD@
      - CI @CI@
 
@@ -652,8 +654,8 @@ The following are not verified, or only in part:
   schematics with estimated wire loads, and the macro's top level is not
   drawn.
 * The temperature error over mismatch on the extracted core was run at
-  typical only (mismatch 101); slow_cold and fast_hot were run for the
-  trim over mismatch, not for the temperature error.
+  typical only (mismatch 101), and the trim over mismatch at slow_cold and
+  fast_hot, since a temperature run takes about 1,100 s of CPU a sample.
 * The noise figures are the estimate of section 9, not a simulation of the
   converter's jitter.
 * The stretch row of power is missed: 6.76 µW against 6 µW. Three attempts

@@ -149,23 +149,26 @@ curve was refitted to the typical sweep on the extracted core.
 
 `make mismatch` (seed 101) was run twice. On the schematic it ran on the
 circuits of commit ac414bf, the temperature runs after the master curve of
-commit e5b5b99, 2026-12-24. On the extracted core it ran at commit 986cbd9
-(trims 16 us after each code change) with the master curve of commit
-7015f3e, 2026-12-24. The extracted core's temperature runs were stopped
-after 5 of their 10 samples had reached 50 or 75 °C, to free the machine
-for CI, and the other 5 samples were not run. An earlier pass of the
-extracted trims, with 8 us after each code change, lost 3 of its 20
-samples to unsettled windows (design failures 5.9).
+commit e5b5b99, 2026-12-24. On the extracted core the trims ran at commit
+986cbd9 (trims 16 us after each code change) with the master curve of
+commit 7015f3e, and the temperature runs at commit 5d88dbe, whose circuits
+and master curve are those of the CI run at c0dcfd3, 2026-12-24. An
+earlier pass of the extracted temperature runs was stopped after 5 of its
+10 samples had reached 50 or 75 °C, to free the machine for CI, and was
+run again whole. An earlier pass of the extracted trims, with 8 us after
+each code change, lost 3 of its 20 samples to unsettled windows (design
+failures 5.9).
 
 | Run | Samples | Schematic | Extracted core |
 |---|---|---|---|
 | trim at slow_cold | 10 | f 199.70 to 200.26 kHz, codes 114 to 125 | f 199.82 to 200.28 kHz, codes 114 to 124, untrimmed 157.3 to 162.5 kHz |
 | trim at fast_hot | 10 | f 199.54 to 200.47 kHz, codes 4 to 8 | f 199.64 to 200.43 kHz, codes 4 to 8, untrimmed 253.0 to 257.3 kHz |
-| temperature error at typical, −40 to 100 °C | 10 | 0.05 to 0.53 °C; readings at −40 °C with a sigma of 0.35 °C | 5 samples, −40 to 50 °C at least: 0.10 to 0.52 °C |
+| temperature error at typical, −40 to 100 °C | 10 | 0.05 to 0.53 °C; readings at −40 °C with a sigma of 0.35 °C | 0.10 to 0.52 °C, worst 0.516 °C (sample 4, −40 °C); trimmed codes 56 to 62; readings at −40 °C with a sigma of 0.36 °C |
 
 Every sample oscillated and trimmed into range, and every temperature
 error that was measured is within 2.5 °C. On the extracted core a trim
-took 282 to 495 s of CPU.
+took 282 to 495 s of CPU, and a temperature run 1,088 to 1,367 s, five
+runs at a time, the last beside a CI run.
 On the schematic a trim took 236 to 420 s of CPU and a temperature run
 868 to 1052 s, on a machine shared with other runs. The untrimmed frequency's sigma over
 mismatch at typical, nominal code, is 0.73 % over the 20 samples of seed
