@@ -20,10 +20,13 @@ made it. The runs are identified by commit:
      - .ci/run on a clean clone of main at commit c0dcfd3, alone on the
        machine, with an empty HOME: ``signoff run`` of signoff/tsens.toml and
        signoff/igen.toml, whole, 2026-12-24
-   * - CI @CI@
-     - .ci/run on a clean clone of main at commit @CI@, alone on the machine,
-       with an empty HOME, 2026-12-24. It ran the analog circuits of CI
-       c0dcfd3 unchanged, and with them the model, the counter and its flow
+   * - CI 4ddd647
+     - .ci/run on a clean clone of main at commit 4ddd647, with an empty
+       HOME, 2026-12-24, beside the last temperature run of mismatch 101
+       for its first 24 minutes. It took 60 minutes of wall time and
+       358 minutes of CPU and ended in SIGNOFF PASS for signoff/tsens.toml
+       and signoff/igen.toml. Every analog figure of CI c0dcfd3 came out
+       the same, and the model, the counter and its flow ran with them
    * - mismatch 101
      - ``make mismatch`` (seed 101, 10 samples a run), outside CI: the
        trims at slow_cold and fast_hot at commit 986cbd9, the temperature
@@ -60,8 +63,8 @@ through R alone. What does not cancel is the comparator's delay and
 recovery, the logic delays and the offsets of the OTA and the comparator.
 
 The V_REF rejection was measured with the reference bench at typical,
-27 °C, nominal code (CI @CI@, extras): f is @R1@, @R2@ and
-@R3@ kHz at V_REF of 0.38, 0.40 and 0.42 V, a change of @R4@ for ±5 %
+27 °C, nominal code (CI 4ddd647, extras): f is 199.63, 199.76 and
+199.87 kHz at V_REF of 0.38, 0.40 and 0.42 V, a change of 0.121 % for ±5 %
 of V_REF, or about 0.4 °C at the converter's slope.
 
 1.2 Blocks
@@ -98,7 +101,7 @@ typical, 27 °C.
 The supply current in total is 5.63 µA (6.76 µW at 1.2 V, the power row,
 CI c0dcfd3). The OTA's and the comparator's currents are from the loop and
 comp benches at commit f462d7a, before the loop bench moved onto the drawn
-igen, and the charging current from the model bench (CI @CI@).
+igen, and the charging current from the model bench (CI 4ddd647).
 
 
 2 Pins
@@ -160,7 +163,7 @@ The converter is specified under the conditions below.
      -
    * - V_REF
      - 0.4 V
-     - ±5 % moves f by @R4@ (section 1.1)
+     - ±5 % moves f by 0.121 % (section 1.1)
    * - CLK of tcount
      - 1.92 MHz
      - the window is 38,400 cycles
@@ -236,16 +239,16 @@ one-point trim at 27 °C, at 1.2 V.
      - CI c0dcfd3
    * - Quantization step, 20 ms
      - ≤ 0.2 °C
-     - @QW@
+     - 0.124 °C (slow_cold, at 100 °C)
      - 0.124 °C (at 100 °C)
      - model
-     - CI @CI@
+     - CI 4ddd647
    * - Model against transistors, 27 °C
      - within 1 %
-     - @AW@
+     - 0.059 % (typical)
      - 0.059 %
      - model, extracted
-     - CI @CI@
+     - CI 4ddd647
    * - Temperature error, stretch
      - ±1.0 °C
      - 0.347 °C (fast_hot, -40 °C)
@@ -298,40 +301,40 @@ counter's rows, are listed below in the same way.
      - CI c0dcfd3
    * - Counter bench failures
      - 0
-     - @LF@
+     - 0
      -
      - model, RTL
-     - CI @CI@
+     - CI 4ddd647
    * - Counter outputs X or Z after reset
      - 0
-     - @LU@
+     - 0
      -
      - RTL
-     - CI @CI@
+     - CI 4ddd647
    * - Counter setup slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - @FS@
+     - 414.62 ns
      -
      - routed
-     - CI @CI@
+     - CI 4ddd647
    * - Counter hold slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - @FH@
+     - 0.1166 ns
      -
      - routed
-     - CI @CI@
+     - CI 4ddd647
    * - Counter detailed-route violations
      - 0
-     - @FR@
+     - 0
      -
      - routed
-     - CI @CI@
+     - CI 4ddd647
    * - Counter on the transistor converter, 192-cycle window
      - within 1 count
-     - @CC@
+     - +0.025 count
      -
      - RTL in ngspice, extracted
-     - CI @CI@
+     - CI 4ddd647
 
 The untrimmed figures and the trim are reported without a limit. Over the
 corners at 27 °C the untrimmed frequency at code 58 is 160.34 kHz
@@ -403,7 +406,7 @@ about 5,178 is refused as off the master curve.
 
 One count at the trimmed frequency is 0.025 % of f. The quantization step,
 the temperature of one count through the master curve, is 0.124 °C at worst,
-at 100 °C, where f is lowest (model, typical, quant bench, CI @CI@).
+at 100 °C, where f is lowest (model, quant bench at the three corners, CI 4ddd647).
 
 
 7 Counter
@@ -509,18 +512,18 @@ figures are below.
    * - Figure
      - Value
      - Run
-   * - logic bench failures, windows checked
-     - @LF@ of @LW@
-     - CI @CI@
-   * - output bits X or Z after reset, over CLK edges checked
-     - @LU@ over @LR@
-     - CI @CI@
+   * - logic bench failures, and windows checked
+     - 0, 24
+     - CI 4ddd647
+   * - output bits X or Z after reset, and CLK edges checked
+     - 0, 247
+     - CI 4ddd647
    * - counts at 27 °C, code 58: typical, slow_cold, fast_hot
-     - @LC@
-     - CI @CI@
+     - 3998, 3206, 5119
+     - CI 4ddd647
    * - mixed-signal count against f × window
-     - @CS@
-     - CI @CI@
+     - 20 against 19.975 (+0.025)
+     - CI 4ddd647
 
 7.4 Implementation
 ~~~~~~~~~~~~~~~~~~
@@ -539,20 +542,20 @@ below.
      - Value
      - Run
    * - worst setup slack
-     - @FS@
-     - CI @CI@
+     - 414.62 ns
+     - CI 4ddd647
    * - worst hold slack
-     - @FH@
-     - CI @CI@
+     - 0.1166 ns
+     - CI 4ddd647
    * - detailed-route violations
-     - @FR@
-     - CI @CI@
+     - 0
+     - CI 4ddd647
    * - standard cells
-     - @FC@
-     - CI @CI@
+     - 353
+     - CI 4ddd647
    * - die area, µm²
-     - @FD@
-     - CI @CI@
+     - 24,361
+     - CI 4ddd647
 
 .. image:: figures/tcount_routed.png
 
@@ -584,19 +587,19 @@ model's frequency at code 58 with a transistor run at the same corner.
      - f_transistor at 27 °C
      - Error at -40, 27, 100 °C
    * - typical
-     - @M1@
-     - @M2@
-     - @M3@
+     - 199.88 kHz
+     - 199.76 kHz
+     - 0.017, 0.059, 0.081 %
    * - slow_cold
-     - @S1@
-     - @S2@
-     - @S3@
+     - 160.30 kHz
+     - 160.24 kHz
+     - 0.062, 0.037, 0.069 %
    * - fast_hot
-     - @F1@
-     - @F2@
-     - @F3@
+     - 255.96 kHz
+     - 255.82 kHz
+     - 0.029, 0.055, 0.002 %
 
-The figures are from the model bench in CI @CI@.
+The figures are from the model bench in CI 4ddd647.
 
 
 9 Noise
@@ -617,17 +620,17 @@ comparator stages are left out. The figures are below.
    * - Figure
      - Value
    * - comparator noise at its input
-     - @N1@
+     - 1015 µV rms
    * - V_A noise
-     - @N2@
+     - 963 µV rms
    * - period jitter, comparator and V_A
-     - @N3@
+     - 12.18 and 12.04 ns rms
    * - period jitter, total
-     - @N4@
+     - 17.1 ns rms
    * - count sigma over 20 ms
-     - @N5@
+     - 0.217 count
 
-The figures are from the noise bench at typical in CI @CI@ (extras). A
+The figures are from the noise bench at typical in CI 4ddd647 (extras). A
 count sigma of 0.22 is about 0.02 °C at 27 °C.
 
 

@@ -351,7 +351,7 @@ L4 was taken into the counter and the trim. Both are listed below.
        from the comparator in its loop and the one-shot.
      - model bench at typical, 2026-12-24: 0.059 % at 27 C, 0.017 % at
        -40 C and 0.081 % at 100 C against the transistors; every corner in
-       CI at commit @CI@
+       CI at commit 4ddd647
    * - L4
      - With SEN dropped after every window, FOUT's phase at the window
        start repeats, the four counts at a code are equal and their mean
@@ -364,4 +364,4 @@ L4 was taken into the counter and the trim. Both are listed below.
        that bracket 200 kHz on the sum of four counts, and keeps the lower
        code only on an exact tie of the sums.
      - tests/test_counts.py, the tie with locked and with walking phase;
-       the logic bench's four back-to-back windows (CI at commit @CI@)
+       the logic bench's four back-to-back windows (CI at commit 4ddd647)

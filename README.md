@@ -47,7 +47,9 @@ limit on a machine shared with make mismatch. The temperature_error rows
 come from the .ci/run at commit c0dcfd3, the same circuits, alone on the
 machine: 0.025, 0.227 and 0.347 °C at typical, slow_cold and fast_hot
 (992, 965 and 1,126 s of CPU). signoff/igen.toml: SIGNOFF PASS in both
-runs.
+runs. The .ci/run at commit 4ddd647 gave every figure of the extracted
+column again, unchanged, and the rows of the model and the counter, and
+ended in SIGNOFF PASS for signoff/tsens.toml and signoff/igen.toml.
 
 Schematic, run: `signoff sim signoff/tsens.toml BENCH --schematic` for
 every bench that carries a row, at the three corners, circuits of commit
@@ -83,12 +85,12 @@ rows are judged on the extracted core.
 | untrimmed_frequency_mismatch | reported | 203.83 to 205.89, 20 samples | 200.7 kHz (typical 27 sample 1), 198.5 to 201.2 | measured |
 | trim_residual | reported | −0.160 to 0.116 % | -0.1215 % (typical 27), -0.1288 to 0.1022 | measured |
 | core_area, igen_area | reported | | 5.349e+05 µm² (the bounding box of igen) | measured |
-| quantization_step (model) | ≤ 0.2 °C | | @QW@; CI at @CI@ | met |
-| model_agreement (model against transistors, 27 °C) | ≤ 1 % | | @AW@; CI at @CI@ | met |
-| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | | @LF@ and @LU@; CI at @CI@ | met |
-| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | | @FS@ and @FH@; CI at @CI@ | met |
-| counter_route_violations | 0 | | @FR@; CI at @CI@ | met |
-| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | | @CC@; CI at @CI@ | met |
+| quantization_step (model) | ≤ 0.2 °C | | 0.124 °C (slow_cold, at 100 °C); CI at 4ddd647 | met |
+| model_agreement (model against transistors, 27 °C) | ≤ 1 % | | 0.059 % (typical); CI at 4ddd647 | met |
+| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | | 0 and 0; CI at 4ddd647 | met |
+| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | | 414.62 ns and 0.1166 ns; CI at 4ddd647 | met |
+| counter_route_violations | 0 | | 0; CI at 4ddd647 | met |
+| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | | +0.025 count; CI at 4ddd647 | met |
 
 The extra benches of the run at 148c145, which carry no row: V_CAP leakage
 at fast_hot, fast-corner code 6, 0.043 % of the 591 nA charging current
@@ -207,15 +209,19 @@ The real-number model (model/tsens_model.sv) takes its parameters from
 block benches at each corner, and the counter tcount (rtl/tcount.sv) is
 checked around it in Icarus, in ngspice's d_cosim on the transistor
 converter, and through the kit's OpenROAD flow. Their figures are from the
-.ci/run at commit @CI@, and the datasheet gives them in full.
+.ci/run at commit 4ddd647, and the datasheet gives them in full.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| model against transistors at 27 °C | @M3T@ | @S3T@ | @F3T@ |
-| quantization step, worst from −40 to 100 °C | @QT@ | @QS@ | @QF@ |
+| model against transistors at 27 °C | 0.059 % | 0.037 % | 0.055 % |
+| quantization step, worst from −40 to 100 °C | 0.124 °C | 0.124 °C | 0.124 °C |
 
-The flow gives @FC@ on @FD@. The logic bench checks @LW@ windows, and
-the reset test @LR@ outputs.
+The flow places 353 standard cells on a die of 24,361 µm². The logic
+bench checks 24 windows with no failure, and the reset test finds no X or
+Z on the outputs at 247 CLK edges. The same .ci/run repeated every analog
+figure of the run at c0dcfd3 exactly, ended in SIGNOFF PASS for both
+configurations, and took 60 minutes of wall time and 358 minutes of CPU,
+its first 24 minutes beside the last of make mismatch's temperature runs.
 
 ## Datasheet
 
