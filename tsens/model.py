@@ -150,6 +150,11 @@ def run_blocks(corner, temperatures=TEMPERATURES):
 # parameters
 # -----------------------------------------------------------------------------
 
+def k_of_code(k_base, k_bit, code):
+    """k(code): the base leg and the legs that the code switches on."""
+    return k_base + sum(k_bit[bit] for bit in range(BITS) if (code >> bit) & 1)
+
+
 @dataclass
 class Parameters:
     temperatures: tuple
@@ -175,7 +180,7 @@ class Parameters:
         return total
 
     def k_code(self, code):
-        return self.k_base + sum(self.k_bit[bit] for bit in range(BITS) if (code >> bit) & 1)
+        return k_of_code(self.k_base, self.k_bit, code)
 
     def ramp_time(self, temp, code, vref):
         v_th = vref
@@ -208,7 +213,7 @@ def fit(blocks, vref, temperatures=TEMPERATURES, header="# tsens.model parameter
     k_base = base / nominal
     k_bit = tuple((_need(igen, TRIM_TEMPERATURE, f"trim_{1 << bit}", "igen") - base) / nominal
                   for bit in range(BITS))
-    k_nominal = k_base + sum(k_bit[bit] for bit in range(BITS) if (NOMINAL >> bit) & 1)
+    k_nominal = k_of_code(k_base, k_bit, NOMINAL)
 
     table = {name: [] for name in TABLE}
     for temp in temperatures:
