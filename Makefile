@@ -107,14 +107,14 @@ extra-rejection:
 extra-noise:
 	signoff sim $(CONFIG) noise --corner typical --out build/extra_noise
 
-# Mismatch at the corners, outside CI: trims at slow_cold and fast_hot, and
-# the temperature error at typical, 10 samples each on a seed of their own.
+# Mismatch at the corners, outside CI: the trim and the temperature error at
+# the three corners, 10 samples each on a seed of their own, with the split
+# of each period into its parts.
 MISMATCH_SEED := 101
+MISMATCH_JOBS ?= 6
 mismatch:
-	signoff sim $(CONFIG) trim --corner slow_cold,fast_hot --samples 10 \
-	  --seed $(MISMATCH_SEED) --out build/mismatch/trim
-	signoff sim $(CONFIG) tempco --corner typical --samples 10 \
-	  --seed $(MISMATCH_SEED) --out build/mismatch/tempco
+	signoff sim $(CONFIG) tempco --corner typical,slow_cold,fast_hot --samples 10 \
+	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/tempco
 
 # The shortest benches at the crossings of the specification's ranges,
 # outside CI, without the mismatch samples of the rows that have them.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tsens.waveform import WaveformError, crossings, frequency, read_raw, settled
+from tsens.waveform import WaveformError, crossings, frequency, period_parts, read_raw, settled
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 5.0e-6
@@ -75,3 +75,47 @@ def test_bad_raw_files_fail(name, message):
 def test_time_must_increase():
     with pytest.raises(WaveformError, match="increasing"):
         crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+# A converter cycle drawn by hand: RST falls, VCAP ramps at 0.1 V/us and
+# crosses V_REF after 4 us, OUT rises 80 ns later, RST falls 200 ns after that.
+RAMP, DELAY, RESET = 4.0e-6, 80e-9, 200e-9
+
+
+def converter_cycles(periods=12, va_ratio=1.001, delay=DELAY):
+    time = np.arange(0, periods * (RAMP + delay + RESET), 1e-9)
+    phase = np.mod(time, RAMP + delay + RESET)
+    vref = np.full_like(time, 0.4)
+    vcap = np.where(phase < RAMP + delay, 0.1e6 * phase, 0.0)
+    comp = np.where((phase > RAMP + delay) & (phase < RAMP + delay + 50e-9), 1.2, 0.0)
+    rst = np.where(phase > RAMP + delay + 10e-9, 1.2, 0.0)
+    rst[phase < 1e-9] = 1.2
+    return time, vcap, vref, comp, rst, va_ratio * vref
+
+
+def test_period_parts_known_answer():
+    time, vcap, vref, comp, rst, va = converter_cycles()
+    parts = period_parts(time, vcap, vref, comp, rst, va, 1.2, 0.0, time[-1])
+    assert parts.ramp_s == pytest.approx(RAMP, abs=2e-9)
+    assert parts.comp_s == pytest.approx(DELAY, abs=2e-9)
+    assert parts.reset_s == pytest.approx(RESET, abs=2e-9)
+    assert parts.period_s == pytest.approx(RAMP + DELAY + RESET, abs=1e-12)
+    assert parts.va_ratio == pytest.approx(1.001, rel=1e-9)
+    assert parts.periods == 11
+
+
+def test_period_parts_early_trip_is_negative():
+    # The comparator trips 60 ns before the ramp reaches V_REF.
+    time, vcap, vref, comp, rst, va = converter_cycles(delay=-60e-9)
+    parts = period_parts(time, vcap, vref, comp, rst, va, 1.2, 0.0, time[-1])
+    assert parts.comp_s == pytest.approx(-60e-9, abs=2e-9)
+    assert parts.ramp_s == pytest.approx(RAMP, abs=2e-9)
+
+
+def test_period_parts_refuses_a_missing_edge():
+    time, vcap, vref, comp, rst, va = converter_cycles()
+    comp[(time > 20e-6) & (time < 25e-6)] = 0.0
+    with pytest.raises(WaveformError, match="comparator edge"):
+        period_parts(time, vcap, vref, comp, rst, va, 1.2, 0.0, time[-1])
+    with pytest.raises(WaveformError, match="needed for the split"):
+        period_parts(time, vcap, vref, comp, rst, va, 1.2, 0.0, 20e-6)

@@ -38,8 +38,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD):
-    """Trim search at 27 C and 1.2 V, TRIM stepped inside each transient."""
+def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD, parts=False):
+    """Trim search at 27 C and 1.2 V, TRIM stepped inside each transient.
+
+    With parts, the stepping readings also split their periods, so that the
+    chosen code's window carries its split.
+    """
     calls = []
     seen = {}
 
@@ -54,7 +58,8 @@ def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD):
             slowest = min(1 / (a / (BASE + code) + dead_time) for code in codes)
             window, minimum = max(WINDOW, 21.5 / (0.98 * slowest)), 20
         windows = spice.measure(corner, list(codes), window, f"trim{len(calls)}",
-                                temp=temp, vdd=vdd, minimum_periods=minimum)
+                                temp=temp, vdd=vdd, minimum_periods=minimum,
+                                parts=parts and len(calls) > 1)
         for code, result in zip(codes, windows):
             seen.setdefault(code, result.f_hz)
             measure.windows[code] = result
@@ -84,17 +89,31 @@ def run_trim(corner):
     print_trim(result, window)
 
 
+def at_temp(name, temp, unit):
+    return f"{name}_{temp:+.0f}_{unit}".replace("+", "p").replace("-", "m")
+
+
+def print_parts(temp, parts):
+    """The split of the period at one temperature (waveform.period_parts)."""
+    figure(at_temp("ramp", temp, "ns"), parts.ramp_s * 1e9)
+    figure(at_temp("comp", temp, "ns"), parts.comp_s * 1e9)
+    figure(at_temp("reset", temp, "ns"), parts.reset_s * 1e9)
+    figure(at_temp("va", temp, "ppm"), (parts.va_ratio - 1) * 1e6)
+
+
 def run_tempco(corner):
     curve = readout.load()
-    result, window = trimmed(corner)
+    result, window = trimmed(corner, parts=True)
     print_trim(result, window)
+    print_parts(TRIM_TEMP, window.parts)
     reads, trues = [TRIM_TEMP], [TRIM_TEMP]
     for temp in TEMPERATURES:
         (at,) = spice.measure(corner, [result.code], WIDE_WINDOW, f"t{temp:+.0f}",
-                              temp=temp, vdd=TRIM_VDD)
+                              temp=temp, vdd=TRIM_VDD, parts=True)
         read = float(curve.temperature(at.f_hz / result.f_hz))
-        figure(f"f_{temp:+.0f}_khz".replace("+", "p").replace("-", "m"), at.f_hz / 1e3)
-        figure(f"read_{temp:+.0f}_c".replace("+", "p").replace("-", "m"), read)
+        figure(at_temp("f", temp, "khz"), at.f_hz / 1e3)
+        figure(at_temp("read", temp, "c"), read)
+        print_parts(temp, at.parts)
         reads.append(read)
         trues.append(temp)
     error, index = readout.worst_error(reads, trues)
@@ -129,7 +148,7 @@ def run_sweep(corner, output):
     for temp in SWEEP:
         (at,) = spice.measure(corner, [NOMINAL], WIDE_WINDOW, f"s{temp:+.0f}", temp=temp)
         rows.append((temp, at.f_hz))
-        figure(f"f_{temp:+.0f}_khz".replace("+", "p").replace("-", "m"), at.f_hz / 1e3)
+        figure(at_temp("f", temp, "khz"), at.f_hz / 1e3)
     if output:
         with open(output, "w", newline="") as handle:
             writer = csv.writer(handle)

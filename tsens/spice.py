@@ -11,10 +11,10 @@ in its list, with a settling gap after each code change.
 import os
 import resource
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from tsens.waveform import WaveformError, frequency, read_raw, settled
+from tsens.waveform import WaveformError, frequency, period_parts, read_raw, settled
 
 ROOT = Path(__file__).resolve().parent.parent
 POWER_UP = 1e-6           # supply ramp from 0 V, so every latch starts resolved
@@ -22,6 +22,8 @@ ENABLE_AT = 3e-6          # EN rises after the disabled state has settled
 SETTLE = 80e-6            # V_A within 0.01 % of its end value (row loop_settled_fine)
 GAP = 16e-6               # after a TRIM change: V_A recovers from the leg switching
 BITS = 7
+PROBES = ("v(fout)", "v(xdut.va)")
+PART_PROBES = ("v(xdut.vcap)", "v(vref)", "v(xdut.cmp)", "v(xdut.rst)")
 
 
 class SimulationError(Exception):
@@ -60,7 +62,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(BITS))]
 
 
-def converter_deck(corner, codes, window, temp=None, vdd=None, vref=None):
+def converter_deck(corner, codes, window, temp=None, vdd=None, vref=None, probes=PROBES):
     """Deck text and the (code, start, stop) of each window."""
     windows = []
     start = ENABLE_AT + SETTLE
@@ -112,10 +114,10 @@ cout  fout  0     50f
 
 .control
 set num_threads=1
-save v(fout) v(xdut.va)
+save {' '.join(probes)}
 tran 5n {stop:.9g} 0 100n
 set filetype=binary
-write run.raw v(fout) v(xdut.va)
+write run.raw {' '.join(probes)}
 .endc
 .end
 """
@@ -144,11 +146,18 @@ def run_deck(text, directory, name):
         raise SimulationError(str(error)) from error
 
 
-def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimum_periods=20):
-    """Frequency windows at each code, in one transient."""
-    text, windows = converter_deck(corner, codes, window, temp, vdd, vref)
+def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimum_periods=20,
+            parts=False):
+    """Frequency windows at each code, in one transient.
+
+    With parts, each window also carries the split of its period
+    (waveform.period_parts) as its attribute parts.
+    """
+    probes = PROBES + PART_PROBES if parts else PROBES
+    text, windows = converter_deck(corner, codes, window, temp, vdd, vref, probes)
     wave = run_deck(text, corner.directory, label)
-    level = (vdd if vdd is not None else corner.vdd) / 2
+    supply = vdd if vdd is not None else corner.vdd
+    level = supply / 2
     results = []
     for code, start, stop in windows:
         try:
@@ -159,6 +168,14 @@ def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimu
         if not settled(result):
             raise SimulationError(f"{label}, code {code}: window halves differ by "
                                   f"{result.halves_pct:.4f} %, not settled")
+        if parts:
+            try:
+                split = period_parts(wave["time"], wave["v(xdut.vcap)"], wave["v(vref)"],
+                                     wave["v(xdut.cmp)"], wave["v(xdut.rst)"], wave["v(xdut.va)"],
+                                     supply, start, stop)
+            except WaveformError as error:
+                raise SimulationError(f"{label}, code {code}: {error}") from error
+            result = replace(result, parts=split)
         results.append(result)
     return results
 

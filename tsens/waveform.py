@@ -128,11 +128,13 @@ def crossings(time, value, level, edge="rise"):
 
 @dataclass(frozen=True)
 class Window:
-    """Frequency over a window, and over each half of its periods."""
+    """Frequency over a window, and over each half of its periods, and
+    where a bench asks for it the split of its period (Parts)."""
     f_hz: float
     first_half_hz: float
     second_half_hz: float
     periods: int
+    parts: object = None
 
     @property
     def halves_pct(self):
@@ -161,3 +163,68 @@ def frequency(time, value, level, start, stop, edge="rise", minimum_periods=20):
 def settled(window, limit_pct=0.01):
     """True when the two halves of the window agree within limit_pct."""
     return abs(window.halves_pct) <= limit_pct
+
+
+# -----------------------------------------------------------------------------
+# parts of the period
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Parts:
+    """Mean parts of the period over the whole periods of a window.
+
+    ramp_s is RST falling to VCAP crossing V_REF, comp_s that crossing to the
+    comparator's output rising, reset_s that edge to the next fall of RST.
+    va_ratio is V_A / V_REF averaged over the same span.
+    """
+    ramp_s: float
+    comp_s: float
+    reset_s: float
+    va_ratio: float
+    periods: int
+
+    @property
+    def period_s(self):
+        return self.ramp_s + self.comp_s + self.reset_s
+
+
+def period_parts(time, vcap, vref, comp, rst, va, vdd, start, stop, comp_level=0.15,
+                 minimum_periods=8):
+    """Split each period inside [start, stop] at the ramp's crossing of V_REF
+    and at the comparator's output edge.
+
+    The crossing is extrapolated from the ramp's passage through 80 and 95 %
+    of V_REF, so a comparator that trips early (negative offset beyond its
+    delay) gives a negative comparator part rather than no crossing. The
+    comparator edge is read at comp_level times the supply because the
+    one-shot takes it at a runt's height at fast corners. Every period must
+    show its events in order, or the split is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    vcap = np.asarray(vcap, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    falls = crossings(time, rst, vdd / 2, "fall")
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if len(falls) - 1 < minimum_periods:
+        raise WaveformError(f"{len(falls) - 1} periods between {start:.4g} s and {stop:.4g} s, "
+                            f"at least {minimum_periods} needed for the split")
+    low = crossings(time, vcap - 0.80 * vref, 0.0, "rise")
+    high = crossings(time, vcap - 0.95 * vref, 0.0, "rise")
+    trips = crossings(time, comp, comp_level * vdd, "rise")
+    ramp, delay, reset = [], [], []
+    for begin, end in zip(falls[:-1], falls[1:]):
+        first = low[(low > begin) & (low < end)]
+        second = high[(high > begin) & (high < end)]
+        trip = trips[(trips > begin) & (trips < end)]
+        if len(first) == 0 or len(second) == 0 or len(trip) == 0 or trip[0] < second[0]:
+            raise WaveformError(f"period from {begin:.6g} s: no ramp through 80 and 95 % "
+                                f"of V_REF followed by a comparator edge")
+        cross = second[0] + (second[0] - first[0]) / 3.0
+        ramp.append(cross - begin)
+        delay.append(trip[0] - cross)
+        reset.append(end - trip[0])
+    span = (time >= falls[0]) & (time <= falls[-1])
+    ratio = np.asarray(va)[span] / vref[span]
+    va_ratio = np.trapezoid(ratio, time[span]) / (time[span][-1] - time[span][0])
+    return Parts(float(np.mean(ramp)), float(np.mean(delay)), float(np.mean(reset)),
+                 float(va_ratio), len(falls) - 1)
