@@ -61,7 +61,7 @@ flow-figure:
 # the figures drawn from the committed tables; RUN names the run
 results:
 	$(PYTHON) -m tsens.results collect --signoff build/signoff/tsens \
-	  --mismatch build/mismatch/trim build/mismatch/tempco --run "$(RUN)" --output doc/results
+	  --mismatch build/mismatch/tempco --run "$(RUN)" --output doc/results
 
 figures:
 	$(PYTHON) -m tsens.plot datasheet doc/results doc/figures
@@ -109,12 +109,18 @@ extra-noise:
 
 # Mismatch at the corners, outside CI: the trim and the temperature error at
 # the three corners, 10 samples each on a seed of their own, with the split
-# of each period into its parts.
+# of each period into its parts; the reference detector's threshold at
+# slow_cold and fast_hot at both ends of the range; the comparator's offset
+# and delay from -40 to 100 C alone.
 MISMATCH_SEED := 101
 MISMATCH_JOBS ?= 6
 mismatch:
 	signoff sim $(CONFIG) tempco --corner typical,slow_cold,fast_hot --samples 10 \
 	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/tempco
+	signoff sim $(CONFIG) detector --corner slow_cold,fast_hot --at temp=-40,100 --samples 10 \
+	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/detector
+	signoff sim $(CONFIG) compdrift --corner typical,slow_cold,fast_hot --samples 10 \
+	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/compdrift
 
 # The shortest benches at the crossings of the specification's ranges,
 # outside CI, without the mismatch samples of the rows that have them.

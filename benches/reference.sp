@@ -3,15 +3,19 @@
 .include $ROOT/blocks/tsens.spice
 
 *------------------------------------------------------------------------------
-* two converters, V_REF at 0 V and at 0.2 V, nominal code
+* one converter at the nominal code, run four times: V_REF at 0 V, 0.2 V,
+* 90 % and 100 % of its value
 *------------------------------------------------------------------------------
+* The reference sits behind 20 kohm as in the macro. At 0 V and 0.2 V the
+* detector must hold FOUT low and RST high; at 90 % of V_REF (0.36 V) the
+* converter must run at the frequency it has at V_REF, since the ramp, its
+* current and the threshold all scale with V_REF. The four runs share one
+* mismatch draw.
 vdd   vdd   0     pwl(0 0 1u {vdd})
 ven   en0   0     pwl(0 0 3u 0 3.002u {vdd})
 ren   en0   en    1k
-vr0   vr0   0     0
-rr0   vr0   vref0 20k
-vr2   vr2   0     0.2
-rr2   vr2   vref2 20k
+vr    vr    0     0
+rr    vr    vref  20k
 vt6   t6    0     0
 vt5   t5    0     {vdd}
 vt4   t4    0     {vdd}
@@ -20,23 +24,54 @@ vt2   t2    0     0
 vt1   t1    0     {vdd}
 vt0   t0    0     0
 
-xd0   vdd 0 vref0 en t6 t5 t4 t3 t2 t1 t0 fout0  tsens
-xd2   vdd 0 vref2 en t6 t5 t4 t3 t2 t1 t0 fout2  tsens
-co0   fout0 0     50f
-co2   fout2 0     50f
+.csparam refv={vref}
+
+xdut  vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 fout  tsens
+cout  fout  0     50f
 
 .control
 set num_threads=1
-save v(fout0) v(fout2) v(xd0.rst) v(xd2.rst)
-tran 5n 200u 0 100n
-meas tran fout_max0 max v(fout0) from=90u to=200u
-meas tran fout_max2 max v(fout2) from=90u to=200u
-meas tran rst_min0 min v(xd0.rst) from=90u to=200u
-meas tran rst_min2 min v(xd2.rst) from=90u to=200u
-let fout_max_vref0_mv = fout_max0*1000
-let fout_max_vref02_mv = fout_max2*1000
-let rst_min_vref0_mv = rst_min0*1000
-let rst_min_vref02_mv = rst_min2*1000
+save v(fout) v(xdut.rst) v(vdd)
+
+* no reference, then 0.2 V: no FOUT edge, RST held high from 10 us on. Each
+* run's figures are kept in variables, since a run's vectors stay in its plot.
+alter vr dc = 0
+tran 10n 60u 0 100n
+meas tran vsupply find v(vdd) at=2u
+meas tran fout_max0 max v(fout) from=10u to=60u
+meas tran rst_min0 min v(xdut.rst) from=10u to=60u
+set half = "$&vsupply"
+set fm0 = "$&fout_max0"
+set rm0 = "$&rst_min0"
+alter vr dc = 0.2
+tran 10n 60u 0 100n
+meas tran fout_max2 max v(fout) from=10u to=60u
+meas tran rst_min2 min v(xdut.rst) from=10u to=60u
+set fm2 = "$&fout_max2"
+set rm2 = "$&rst_min2"
+
+* 90 % and 100 % of V_REF: eight periods in the window that opens 80 us
+* after EN
+let sag = 0.9*refv
+alter vr dc = $&sag
+tran 5n 125u 0 100n
+meas tran ta9 when v(fout)=$half/2 rise=1 td=83u
+meas tran tb9 when v(fout)=$half/2 rise=9 td=83u
+let f9 = 8/(tb9-ta9)/1000
+set f9 = "$&f9"
+alter vr dc = $&refv
+tran 5n 125u 0 100n
+meas tran ta1 when v(fout)=$half/2 rise=1 td=83u
+meas tran tb1 when v(fout)=$half/2 rise=9 td=83u
+
+let fout_max_vref0_mv = $fm0*1000
+let fout_max_vref02_mv = $fm2*1000
+let rst_min_vref0_mv = $rm0*1000
+let rst_min_vref02_mv = $rm2*1000
+let f_vref90_khz = $f9
+let f_vref_khz = 8/(tb1-ta1)/1000
+let f_vref90_change_pct = 100*(f_vref90_khz-f_vref_khz)/f_vref_khz
 print fout_max_vref0_mv fout_max_vref02_mv rst_min_vref0_mv rst_min_vref02_mv
+print f_vref90_khz f_vref_khz f_vref90_change_pct
 .endc
 .end

@@ -13,10 +13,32 @@ xm3   s1     EN     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 xm4   vddl   enb    VDD   VDD  sg13_lv_pmos w=2u    l=1u     ; 0.6 nA off at fast_hot
 xc2   vddl   VSS    cap_cmim w=6u l=6u                      ; 55 fF, keeps the dip on an edge under 0.2 V
 
-* reference detector, refx high while VREF is missing
-* The threshold is the V_GS of xm6 at the current of the long pull-up xm5.
-xm5   refx   enb    VDD   VDD  sg13_lv_pmos w=0.15u l=100u   ; 45 to 67 nA over corners, gated by EN
-xm6   refx   VREF   VSS   VSS  sg13_lv_nmos w=1u    l=8u     ; threshold 0.12 to 0.30 V, leakage at 0 V well under xm5
+* reference detector, refx high while VREF is below 3/13 of VDD
+* The threshold is a ratio of like resistors, 3/13 of VDD (0.249, 0.277 and
+* 0.305 V at 1.08, 1.2 and 1.32 V), so 0.2 V stops the converter and 0.36 V
+* runs it with some 50 mV to spare at each end; a PMOS pair compares VREF to
+* it, and no V_GS sets it. The pair's gain divides the second stage's V_GS.
+xm5   dtop   enb    VDD   VDD  sg13_lv_pmos w=0.3u  l=1u     ; divider switch, under 10 mV at 185 nA, off while EN is low
+xrd1  dtop   dv1    VSS   rhigh w=0.5u l=169u                ; thirteen like units of 0.5 Mohm, 6.5 Mohm for 185 nA
+xrd2  dv1    dv2    VSS   rhigh w=0.5u l=169u
+xrd3  dv2    dv3    VSS   rhigh w=0.5u l=169u
+xrd4  dv3    dv4    VSS   rhigh w=0.5u l=169u
+xrd5  dv4    dv5    VSS   rhigh w=0.5u l=169u
+xrd6  dv5    dv6    VSS   rhigh w=0.5u l=169u
+xrd7  dv6    dv7    VSS   rhigh w=0.5u l=169u
+xrd8  dv7    dv8    VSS   rhigh w=0.5u l=169u
+xrd9  dv8    dv9    VSS   rhigh w=0.5u l=169u
+xrd10 dv9    dtap   VSS   rhigh w=0.5u l=169u
+xrd11 dtap   dv11   VSS   rhigh w=0.5u l=169u                ; three of thirteen below the tap: 3/13 of VDD
+xrd12 dv11   dv12   VSS   rhigh w=0.5u l=169u
+xrd13 dv12   VSS    VSS   rhigh w=0.5u l=169u
+xm6   dtail  enb    VDD   VDD  sg13_lv_pmos w=0.15u l=100u   ; tail 45 to 67 nA over corners, gated by EN
+xm69  da     VREF   dtail dtail sg13_lv_pmos w=2u   l=4u     ; 8 um2 pair, wells on the common source
+xm70  db     dtap   dtail dtail sg13_lv_pmos w=2u   l=4u     ; matched to xm69
+xm71  da     da     VSS   VSS  sg13_lv_nmos w=1u    l=4u     ; mirror load, 4 um2
+xm72  db     da     VSS   VSS  sg13_lv_nmos w=1u    l=4u     ; matched to xm71; db falls when VREF is low
+xm73  refx   enb    VDD   VDD  sg13_lv_pmos w=0.15u l=100u   ; second-stage load, 45 to 67 nA, gated by EN
+xm74  refx   db     VSS   VSS  sg13_lv_nmos w=0.5u  l=1u     ; second stage, off while db is low
 xm7   refok  refx   vddl  VDD  sg13_lv_pmos w=0.3u  l=0.5u   ; logic pull-up, low leakage
 xm8   refok  refx   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u  ; logic pull-down, minimum
 

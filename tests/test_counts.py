@@ -268,7 +268,8 @@ def test_read_command(capsys):
 
 @pytest.mark.parametrize("name, message", [
     ("read_overflow.txt", "counter overflow"), ("read_zero.txt", "count 0"),
-    ("read_range.txt", "2933 outside"), ("read_range.txt", "5540 outside")])
+    ("read_range.txt", "2933 outside"), ("read_range.txt", "5540 outside"),
+    ("read_stopped.txt", "count 1377 outside the valid range 2934 to 5539: fewer FOUT edges")])
 def test_read_command_refuses(name, message, capsys):
     assert main(["read", str(CASES / name), "--stored", "4000"]) == 1
     assert message in capsys.readouterr().err

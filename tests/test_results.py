@@ -2,8 +2,10 @@
 # test_results.py  collection of tempco and trim logs
 # -----------------------------------------------------------------------------
 import csv
+import math
 import shutil
 
+import numpy as np
 import pytest
 
 from tsens import plot, results
@@ -14,15 +16,22 @@ TEMPERATURES = (-40, -20, 0, 50, 75, 100)
 TRIM = ["f_khz = 200.1", "f_untrimmed_khz = 204.3", "code = 52", "residual_pct = 0.05"]
 
 
-def tempco_log(offset, last=None):
-    """Tempco log whose reading at every temperature is off by offset."""
-    lines = list(TRIM)
+def parts_lines(name, comp=80.0):
+    return [f"ramp_{name}_ns = 5000", f"comp_{name}_ns = {comp:g}", f"reset_{name}_ns = 200",
+            f"va_{name}_ppm = 0"]
+
+
+def tempco_log(offset, last=None, hot_comp=80.0):
+    """Tempco log whose reading at every temperature is off by offset, with
+    the period's parts; the comparator's part at 100 C is hot_comp."""
+    lines = list(TRIM) + parts_lines("p27")
     for temp in TEMPERATURES:
         name = f"{'m' if temp < 0 else 'p'}{abs(temp)}"
         lines.append(f"f_{name}_khz = {200.1 * (1 - 0.0031 * (temp - 27)):.6g}")
         if last == temp:
             return lines
         lines.append(f"read_{name}_c = {temp + offset:.6g}")
+        lines += parts_lines(name, hot_comp if temp == 100 else 80.0)
     return lines + [f"error_c = {abs(offset):.6g}", "worst_at_c = -40", "cpu_s = 900"]
 
 
@@ -42,6 +51,7 @@ def folders(tmp_path):
         write_run(signoff, "trim", f"{corner}_temp_27", TRIM)
     write_run(signoff, "trim", "typical_temp_27_sample_1", TRIM)
     write_run(mismatch, "tempco", "typical_sample_1010001", tempco_log(-0.5))
+    write_run(mismatch, "tempco", "typical_sample_1010004", tempco_log(0.3, hot_comp=90.0))
     write_run(mismatch, "tempco", "typical_sample_1010002", tempco_log(0.1, last=50))
     write_run(mismatch, "tempco", "typical_sample_1010003", [])
     write_run(mismatch, "tempco", "typical_vdd_1.2", tempco_log(0.3, last=0))
@@ -81,6 +91,42 @@ def test_known_answer(folders, capsys):
 
     # the nominal run inside the mismatch folder is listed, not used
     assert "not used    tempco typical in" in capsys.readouterr().out
+
+
+def test_statistics_and_split(folders):
+    assert collect(folders) == 0
+    output = folders[2]
+
+    # two finished samples read -0.5 and +0.3 C off at every temperature;
+    # the stopped ones are left out
+    _, rows = table(output, "tempco_statistics.csv")
+    at = {(row["corner"], row["temp_c"]): row for row in rows}
+    assert len(rows) == 6 + 1
+    for key in [("typical", "-40"), ("typical", "100"), ("typical", "worst")]:
+        row = at[key]
+        assert row["samples"] == "2"
+        assert float(row["worst_abs_c"]) == pytest.approx(0.5)
+        assert float(row["mean_c"]) == pytest.approx(-0.1)
+        assert float(row["sigma_c"]) == pytest.approx(0.8 / 2 ** 0.5, rel=1e-5)
+        assert float(row["mean_plus_3sigma_c"]) == pytest.approx(0.1 + 3 * 0.8 / 2 ** 0.5, rel=1e-5)
+
+    # only the comparator's part at 100 C differs between the samples, by
+    # 10 ns, and it takes the reset's share of the shared term with it
+    _, rows = table(output, "tempco_parts.csv")
+    parts = {(row["temp_c"], row["part"]): row for row in rows}
+    assert len(rows) == 6 * 4
+    for temp in ("-40", "-20", "0", "50", "75"):
+        assert {float(parts[temp, part]["sigma_c"]) for part in results.PARTS} == {0.0}
+    assert float(parts["100", "ota"]["sigma_c"]) == 0 == float(parts["100", "charge"]["sigma_c"])
+    curve = results.readout.load()
+    q = 200.1 / (200.1 * (1 - 0.0031 * 73))
+    gain = float(np.polyval(np.polyder(curve.coefficients), q - 1)) * q
+    comp = math.log1p(290 / 5000) * 90 / 290 - math.log1p(280 / 5000) * 80 / 280
+    assert float(parts["100", "comp"]["sigma_c"]) == pytest.approx(
+        abs(gain * comp) / 2 ** 0.5, rel=1e-4)
+    assert parts["100", "comp"]["worst_sample"] == "1010001"
+    assert float(parts["100", "comp"]["in_worst_sample_c"]) == pytest.approx(-gain * comp / 2,
+                                                                            rel=1e-4)
 
 
 def test_incomplete_run_is_flagged(folders, capsys):

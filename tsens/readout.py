@@ -109,8 +109,9 @@ def temperature_from_count(count, stored, overflow, valid=VALID_COUNTS, curve=No
 
     valid is (lowest, highest) count the macro can give: 0.9 times the count
     at 100 C at the slowest corner to 1.1 times the count at -40 C at the
-    fastest. OVERFLOW, a missing reference (count 0) and counts outside that
-    range are refused.
+    fastest. OVERFLOW, a missing reference (count 0, no FOUT edge) and counts
+    outside that range, such as a window in which the reference detector
+    stopped the converter part way, are refused.
     """
     if overflow:
         raise ReadoutError("counter overflow")
@@ -119,7 +120,11 @@ def temperature_from_count(count, stored, overflow, valid=VALID_COUNTS, curve=No
                            f"outside the valid range {valid[0]} to {valid[1]}")
     if not stored > 0:
         raise ReadoutError(f"stored reading {stored} is not a positive count")
-    if not valid[0] <= count <= valid[1]:
+    if count < valid[0]:
+        raise ReadoutError(f"count {count} outside the valid range {valid[0]} to {valid[1]}: "
+                           f"fewer FOUT edges than the macro gives at 100 C, a converter "
+                           f"stopped by a sagging reference or one that never started")
+    if count > valid[1]:
         raise ReadoutError(f"count {count} outside the valid range {valid[0]} to {valid[1]}")
     if curve is None:
         curve = load()

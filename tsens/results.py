@@ -5,12 +5,16 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
+from tsens import readout
 from tsens.bench import TRIM_TEMP
 from tsens.trim import CODES
 
@@ -27,6 +31,8 @@ RUN_NAME = re.compile(r"(?P<corner>[a-z]((?!_(temp|vdd|sample)(_|$))[a-z_])*)"
                       r"(_temp_(?P<temp>-?[0-9.]+))?(_vdd_(?P<vdd>[0-9.]+))?"
                       r"(_sample_(?P<sample>[0-9]+))?")
 AT_TEMP = re.compile(r"(f|read)_([mp])([0-9]+)_(khz|c)")
+PART = re.compile(r"(ramp|comp|reset|va)_([mp])([0-9]+)_(ns|ppm)")
+PARTS = ("ota", "charge", "comp", "reset")
 
 COLUMNS = {
     "tempco_corners.csv":  ("corner", "temp_c", "f_khz", "read_c", "error_c", "complete"),
@@ -34,6 +40,10 @@ COLUMNS = {
     "tempco_mismatch.csv": ("corner", "sample", "temp_c", "f_khz", "read_c", "error_c", "complete"),
     "trim_mismatch.csv":   ("corner", "sample", "f_untrimmed_khz", "code", "f_khz", "residual_pct",
                             "complete"),
+    "tempco_statistics.csv": ("corner", "temp_c", "samples", "worst_abs_c", "mean_c", "sigma_c",
+                              "mean_plus_3sigma_c"),
+    "tempco_parts.csv":    ("corner", "temp_c", "part", "samples", "sigma_c", "worst_sample",
+                            "in_worst_sample_c"),
     "limits.csv":          ("row", "min", "max", "unit"),
 }
 
@@ -194,6 +204,111 @@ def limit_rows(path):
 
 
 # -----------------------------------------------------------------------------
+# Statistics over mismatch samples and the split of their errors
+# -----------------------------------------------------------------------------
+def sigma(values):
+    return float(np.std(values, ddof=1)) if len(values) > 1 else math.nan
+
+
+def statistics_rows(runs):
+    """Worst |error|, mean, sigma and |mean| + 3 sigma at each corner and
+    temperature over the samples that read there, and a 'worst' row a corner
+    that takes the largest of each over the temperatures."""
+    errors = {}
+    for run in runs:
+        points, _ = tempco_points(run)
+        for temp, _, read in points:
+            if temp != TRIM_TEMP:
+                errors.setdefault((run.corner, temp), []).append(read - temp)
+    rows, worst = [], {}
+    for (corner, temp), values in sorted(errors.items(), key=lambda item: (
+            corner_key(item[0][0]), item[0][1])):
+        mean, spread = float(np.mean(values)), sigma(values)
+        figures = (max(abs(value) for value in values), mean, spread, abs(mean) + 3 * spread)
+        rows.append([corner, f"{temp:g}", str(len(values))] + [number(value) for value in figures])
+        top = worst.setdefault(corner, [len(values), 0.0, 0.0, 0.0, 0.0])
+        top[0] = min(top[0], len(values))
+        for index, value in enumerate(figures, start=1):
+            key = abs(value) if index == 2 else value
+            if index != 2 and not math.isnan(value) and value > top[index]:
+                top[index] = value
+            elif index == 2 and key > abs(top[2]):
+                top[2] = value
+    for corner in sorted(worst, key=corner_key):
+        count, *figures = worst[corner]
+        rows.append([corner, "worst", str(count)] + [number(value) for value in figures])
+    return rows
+
+
+def log_parts(run):
+    """The period's parts at each temperature of a tempco run: the logarithms
+    whose changes from 27 C move the period ratio q.
+
+    ramp = C V_REF R / (k V_A), so ln(ramp) = ln(C R / k) - ln(V_A / V_REF):
+    ota is -ln(V_A / V_REF), charge the rest (capacitor, rsil, mirror ratio,
+    leakage on VCAP). period = ramp (1 + (comp + reset) / ramp), and the second
+    factor is shared between the comparator and the reset by their times.
+    """
+    found = {}
+    for name, value in run.values.items():
+        match = PART.fullmatch(name)
+        if match:
+            temp = float(match[3]) * (-1 if match[2] == "m" else 1)
+            found.setdefault(temp, {})[match[1]] = value
+    parts = {}
+    for temp, values in found.items():
+        if set(values) != {"ramp", "comp", "reset", "va"}:
+            raise ResultsError(f"{run.folder}: the period's parts at {temp:g} C are not all there")
+        va = 1 + values["va"] * 1e-6
+        extra = (values["comp"] + values["reset"]) / values["ramp"]
+        shared = math.log1p(extra)
+        comp_share = values["comp"] / (values["comp"] + values["reset"])
+        parts[temp] = {"ota": -math.log(va),
+                       "charge": math.log(values["ramp"] * va),
+                       "comp": shared * comp_share,
+                       "reset": shared * (1 - comp_share)}
+    return parts
+
+
+def parts_rows(runs, curve):
+    """Each part's share of the samples' spread of error, in degC.
+
+    A sample's error moves by P'(q - 1) q d(ln q) from the samples' mean, and
+    ln q changes by the sum over the parts of L(T) - L(27 C); each part's
+    term, less its mean over the samples, is its share. The shares add up to
+    the sample's error less the mean error, to first order.
+    """
+    slope = np.polyder(np.asarray(curve.coefficients, dtype=float))
+    shares = {}
+    for run in runs:
+        points, _ = tempco_points(run)
+        parts = log_parts(run)
+        if not parts:
+            continue
+        if TRIM_TEMP not in parts:
+            raise ResultsError(f"{run.folder}: the period's parts at {TRIM_TEMP:g} C are missing")
+        f27 = dict((temp, f) for temp, f, _ in points).get(TRIM_TEMP)
+        for temp, f, read in points:
+            if temp == TRIM_TEMP or temp not in parts:
+                continue
+            q = f27 / f
+            gain = float(np.polyval(slope, q - 1)) * q
+            for part in PARTS:
+                term = gain * (parts[temp][part] - parts[TRIM_TEMP][part])
+                shares.setdefault((run.corner, temp, part), []).append(
+                    (run.sample, term, read - temp))
+    rows = []
+    for (corner, temp, part), values in sorted(shares.items(), key=lambda item: (
+            corner_key(item[0][0]), item[0][1], PARTS.index(item[0][2]))):
+        terms = [term for _, term, _ in values]
+        mean = float(np.mean(terms))
+        sample, term, _ = max(values, key=lambda value: abs(value[2]))
+        rows.append([corner, f"{temp:g}", part, str(len(values)), number(sigma(terms)),
+                     str(sample), number(term - mean)])
+    return rows
+
+
+# -----------------------------------------------------------------------------
 # Collection
 # -----------------------------------------------------------------------------
 def collect(signoff, mismatch, label, output, limits=LIMITS_FILE):
@@ -257,6 +372,16 @@ def collect(signoff, mismatch, label, output, limits=LIMITS_FILE):
             add(table, [row], run)
             if not complete:
                 notes.append(f"incomplete  {run.name()}, no trim result ({run.folder})")
+
+    # Only samples that reached error_c enter the statistics and the split,
+    # so that a stopped run does not weigh on some temperatures alone.
+    finished = [run for run in samples["tempco"] if "error_c" in run.values]
+    tables["tempco_statistics.csv"] = statistics_rows(finished)
+    tables["tempco_parts.csv"] = parts_rows(finished, readout.load())
+    for name in ("tempco_statistics.csv", "tempco_parts.csv"):
+        for run in samples["tempco"]:
+            if run.source not in sources[name]:
+                sources[name].append(run.source)
 
     tables["limits.csv"] = limit_rows(limits)
     limits = Path(limits).resolve()

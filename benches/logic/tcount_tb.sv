@@ -256,6 +256,12 @@ module tcount_tb;
     vref = 0.0;
     conversion("VREF missing", 1, 0);
     if (last_count[0] != 0) fail("VREF missing: a count without FOUT");
+
+    // reference sagging to 0.2 V, under the detector's threshold at every
+    // corner: the macro gives no FOUT either
+    vref = 0.2;
+    conversion("VREF at 0.2 V", 1, 0);
+    if (last_count[0] != 0) fail("VREF at 0.2 V: a count without a valid reference");
     vref = 0.4;
 
     // faster than 14 bits hold

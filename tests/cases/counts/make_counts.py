@@ -142,6 +142,8 @@ def main():
                             "61 4896 4897 4896 4896 0\n"])
     write("read_overflow.txt", ["61 4000 4001 4000 4000 0\n", "61 16383 16383 16383 16383 1\n"])
     write("read_zero.txt", ["61 0 0 0 0 0\n"])
+    # the reference sags in the second window: the converter stops part way
+    write("read_stopped.txt", ["61 4000 1377 0 0 0\n"])
     write("read_range.txt", ["61 2933 2934 2934 2934 0\n", "61 5540 5539 5539 5539 0\n"])
 
 
