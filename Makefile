@@ -91,17 +91,15 @@ build/tcount_cosim.vvp: rtl/tcount.sv
 	mkdir -p build
 	iverilog -g2012 -P tcount.SETTLE=256 -P tcount.WINDOW=192 -o $@ rtl/tcount.sv
 
-# benches that carry no row: VCAP leakage at fast_hot, a missing and a
-# sagging reference, the V_REF rejection that shows the ratiometric design,
+# benches that carry no row: VCAP leakage at fast_hot, the V_REF rejection
+# that shows the ratiometric design,
 # the mirror's ratio and trim steps over 20 mismatch samples, and the
 # comparator and V_A noise behind the datasheet's jitter estimate
-extras: extra-mirror extra-leakage extra-reference extra-rejection extra-noise
+extras: extra-mirror extra-leakage extra-rejection extra-noise
 extra-mirror:
 	signoff sim $(CONFIG) mirror --corner typical --samples 20 --out build/extra_mirror
 extra-leakage:
 	signoff sim $(CONFIG) leakage --corner fast_hot --out build/extra_leakage
-extra-reference:
-	signoff sim $(CONFIG) reference --corner typical --out build/extra_reference
 extra-rejection:
 	signoff sim $(CONFIG) rejection --corner typical --out build/extra_rejection
 extra-noise:

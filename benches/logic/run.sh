@@ -33,3 +33,9 @@ grep '^FAIL' "$work/tcount_tb.log" >&2 || true
 figures "$work/tcount_tb.log" failures windows count_typical_27 count_slow_cold_27 count_fast_hot_27
 figures "$work/reset_tb.log" unknown_outputs reset_checks
 awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "wall_s = %.1f\n", b - a }'
+# CPU of the processes the script waited for (Icarus and vvp)
+times > "$work/times.txt"
+awk 'NR == 2 {
+  split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+  printf "cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
+}' "$work/times.txt"

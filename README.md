@@ -245,7 +245,7 @@ everything that failed is on the pending list, signoff/pending.
     make layout     # igen drawn from the kit's cells into build/igen.gds
     make extracted  # its extraction, with each group's fingers joined (build/igen.joined.spice)
     make check      # pytest, the layout and its extraction, then signoff run on each configuration in signoff/
-    make mismatch   # outside CI: mismatch trims at slow_cold and fast_hot, temperature error at typical
+    make mismatch   # outside CI: temperature error over mismatch at the three corners, detector threshold, comparator drift
     make crossings  # outside CI: the shortest benches at the crossings of the ranges
 
 The trim and the readout work on 20 ms count files of four back-to-back
