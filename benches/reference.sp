@@ -50,26 +50,26 @@ meas tran rst_min2 min v(xdut.rst) from=10u to=60u
 set fm2 = "$&fout_max2"
 set rm2 = "$&rst_min2"
 
-* 90 % and 100 % of V_REF: eight periods in the window that opens 80 us
-* after EN
+* 90 % and 100 % of V_REF: four periods in the window that opens 80 us
+* after EN, which end by 123 us at slow_cold, 100 C (7.8 us a period)
 let sag = 0.9*refv
 alter vr dc = $&sag
-tran 5n 125u 0 100n
+tran 5n 135u 0 100n
 meas tran ta9 when v(fout)=$half/2 rise=1 td=83u
-meas tran tb9 when v(fout)=$half/2 rise=9 td=83u
-let f9 = 8/(tb9-ta9)/1000
+meas tran tb9 when v(fout)=$half/2 rise=5 td=83u
+let f9 = 4/(tb9-ta9)/1000
 set f9 = "$&f9"
 alter vr dc = $&refv
-tran 5n 125u 0 100n
+tran 5n 135u 0 100n
 meas tran ta1 when v(fout)=$half/2 rise=1 td=83u
-meas tran tb1 when v(fout)=$half/2 rise=9 td=83u
+meas tran tb1 when v(fout)=$half/2 rise=5 td=83u
 
 let fout_max_vref0_mv = $fm0*1000
 let fout_max_vref02_mv = $fm2*1000
 let rst_min_vref0_mv = $rm0*1000
 let rst_min_vref02_mv = $rm2*1000
 let f_vref90_khz = $f9
-let f_vref_khz = 8/(tb1-ta1)/1000
+let f_vref_khz = 4/(tb1-ta1)/1000
 let f_vref90_change_pct = 100*(f_vref90_khz-f_vref_khz)/f_vref_khz
 print fout_max_vref0_mv fout_max_vref02_mv rst_min_vref0_mv rst_min_vref02_mv
 print f_vref90_khz f_vref_khz f_vref90_change_pct
