@@ -86,22 +86,27 @@ typical, 27 °C.
        64 units; drawn and extracted
      - OTA with its bias 1.13 µA
    * - ramp
-     - four cap_cmim of 2.29 pF and an NMOS reset switch
+     - four cap_cmim of 2.23 pF and an NMOS reset switch
      - charging current 0.81 µA
    * - comp
      - PMOS-input continuous-time comparator, reset by the one-shot
-     - 0.82 µA with its bias leg
+     - 1.28 µA at -40 °C, 0.84 µA at 100 °C with its bias leg (comp bench,
+       2026-12-24)
    * - oneshot
-     - pulse latch timed by a copy of the loop current, reference detector
-     - rest of the 5.63 µA
+     - pulse latch timed by a copy of the loop current; reference detector
+       at 3/13 of VDD from a divider of like rhigh units
+     - the rest; the detector about 0.28 µA (detector bench, typical)
    * - tcount
      - 20 ms counter on the tag clock, standard cells (section 7)
      - not simulated for power
 
-The supply current in total is 5.63 µA (6.76 µW at 1.2 V, the power row,
-CI c0dcfd3). The OTA's and the comparator's currents are from the loop and
-comp benches at commit f462d7a, before the loop bench moved onto the drawn
-igen, and the charging current from the model bench (CI 4ddd647).
+The supply current in total is POWER_UA µA (POWER_UW µW at 1.2 V, the power
+row, CI_RUN). The OTA's current is from the loop bench at commit f462d7a,
+before the loop bench moved onto the drawn igen, the charging current from
+the model bench (CI 4ddd647), the comparator's from the comp bench in the
+loop at typical, -40 and 100 °C, and the one-shot's detector from the
+detector bench at 27 °C, all on the circuits of this datasheet except the
+charging current, which is of the 9.14 pF ramp.
 
 
 2 Pins
@@ -125,8 +130,14 @@ The macro's pins are listed below. Digital pins are CMOS levels of VDD.
    * - VREF
      - input
      - 0.4 V reference, driven through the reference's 20 kΩ output
-       impedance; below about 0.25 V the reference detector holds the
-       converter in reset and FOUT low
+       impedance. Below the reference detector's threshold, 3/13 of VDD,
+       the converter is held in reset and FOUT low: 249, 277 and 303 mV at
+       slow_cold (1.08 V), typical (1.2 V) and fast_hot (1.32 V), the same
+       within 1 mV at -40 and 100 °C (detector bench, CI_RUN), and 245 to
+       253 mV at slow_cold and 298 to 307 mV at fast_hot over 10 mismatch
+       samples at both ends of the range (sigma 2.3 to 2.5 mV; make
+       mismatch, seed 101, MISMATCH_RUN). The temperature error holds for a
+       V_REF of VREF_RANGE held from the trim to the reading (section 3)
    * - EN
      - input
      - high runs the converter; low powers every block down, holds the
@@ -162,8 +173,12 @@ The converter is specified under the conditions below.
      - -40 to 100 °C
      -
    * - V_REF
-     - 0.4 V
-     - ±5 % moves f by 0.121 % (section 1.1)
+     - 0.4 V, VREF_RANGE
+     - ±5 % moves f by 0.121 % (section 1.1); at 0.36 V, 10 % low, f is
+       within VREF_LOW_PCT % of f at 0.4 V at every corner at -40 and
+       100 °C (reference bench, CI_RUN), so a trim and a reading at the same
+       V_REF in that range meet the temperature error; 0.2 V and 0 V stop
+       the converter (FOUT low, RST high) at every corner
    * - CLK of tcount
      - 1.92 MHz
      - the window is 38,400 cycles

@@ -365,3 +365,63 @@ L4 was taken into the counter and the trim. Both are listed below.
        code only on an exact tie of the sums.
      - tests/test_counts.py, the tie with locked and with walking phase;
        the logic bench's four back-to-back windows (CI at commit 4ddd647)
+
+6 Findings of the review of the built macro
+-------------------------------------------
+
+The macro as built, with every row met and signed off, was read again as a
+tag designer would place it. Two of its findings were taken here: B6, the
+temperature error over mismatch at the corners, and B2, the reference
+detector. The rest (the current generator's area, its trim steps at the
+carries, the blocks still drawn only as schematics) are open and listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - B6
+     - The temperature error over mismatch had been shown at typical only.
+       On the circuits as they were, 10 samples a corner (make mismatch,
+       seed 101, the extracted core, 2026-12-24) gave a worst |error| of
+       0.516, 1.357 and 1.106 °C at typical, slow_cold and fast_hot, and a
+       mean plus three sigma of 1.13, 2.61 and 1.74 °C, the worst of the
+       temperatures; at slow_cold, -40 °C it passed 2.5 °C. The samples'
+       errors are slope errors, which the one-point trim does not remove.
+       Split into the parts of the period, the comparator's part had a
+       sigma of 0.81 °C at slow_cold, -40 °C (0.45 at 100 °C, 0.54 at
+       fast_hot, 100 °C), the charge's (capacitor, rsil, mirror ratio,
+       leakage) 0.18 to 0.21 °C, the OTA's 0.05 to 0.12 °C and the reset's
+       0.01 to 0.04 °C.
+     - serious
+     - The comparator's offset and delay drift were cut by sizing (design
+       failures 2.14): stage 2, whose offset reaches the input through a
+       stage-1 gain that moves with temperature, at 2 um2 and 16 um2 in
+       place of 0.15 and 1 um2; the bias leg and the PMOS reference four
+       units each; the gain devices' drive 4x the area. Over 10 samples a
+       corner (compdrift bench, seed 101) the sigma of the delay's change
+       from -40 to 100 °C, offset included, fell from 5.4, 12.3 and 8.8 ns
+       to 2.6, 2.3 and 2.7 ns at typical, slow_cold and fast_hot. The
+       ramp was re-centred to 8.92 pF for the longer delay and the master
+       curve refitted.
+     - AFTER_B6
+   * - B2
+     - The reference detector's threshold was one V_GS: 287 mV at
+       slow_cold, -40 °C to 129 mV at fast_hot, 100 °C (detector bench on
+       that circuit), so at V_REF 0.2 V and 100 °C the converter ran with
+       a count that the readout accepted, and the reference bench ran at
+       typical, 27 °C only.
+     - serious
+     - The threshold is 3/13 of VDD from thirteen like rhigh units,
+       compared with V_REF by a PMOS pair (design failures 3.6). The
+       reference bench runs at every corner and both ends of the range at
+       V_REF 0, 0.2 and 0.36 V, with project rows on FOUT, RST and the
+       frequency at 0.36 V; the detector bench's threshold is a project
+       row, and make mismatch runs it over samples. The readout refuses a
+       count below its valid range as a stopped converter's.
+     - AFTER_B2

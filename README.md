@@ -149,39 +149,31 @@ curve was refitted to the typical sweep on the extracted core.
 
 ### Mismatch at the corners
 
-`make mismatch` (seed 101) was run twice. On the schematic it ran on the
-circuits of commit ac414bf, the temperature runs after the master curve of
-commit e5b5b99, 2026-12-24. On the extracted core the trims ran at commit
-986cbd9 (trims 16 us after each code change) with the master curve of
-commit 7015f3e, and the temperature runs at commit 5d88dbe, whose circuits
-and master curve are those of the CI run at c0dcfd3, 2026-12-24. An
-earlier pass of the extracted temperature runs was stopped after 5 of its
-10 samples had reached 50 or 75 °C, to free the machine for CI, and was
-run again whole. An earlier pass of the extracted trims, with 8 us after
-each code change, lost 3 of its 20 samples to unsettled windows (design
-failures 5.9).
+`make mismatch` (seed 101, 10 samples a corner, the extracted core) was run
+twice on 2026-12-24: on the circuits of commit 9f4d6b4, before the
+comparator was resized and the reference detector redrawn, and on the
+final circuits of this table, MISMATCH_RUN. The error is the reading
+after the one-point trim at 27 °C against the master curve, at each of
+−40, −20, 0, 50, 75 and 100 °C; the worst |error| and mean plus three
+sigma (|mean| + 3σ) are the largest over those temperatures.
 
-| Run | Samples | Schematic | Extracted core |
-|---|---|---|---|
-| trim at slow_cold | 10 | f 199.70 to 200.26 kHz, codes 114 to 125 | f 199.82 to 200.28 kHz, codes 114 to 124, untrimmed 157.3 to 162.5 kHz |
-| trim at fast_hot | 10 | f 199.54 to 200.47 kHz, codes 4 to 8 | f 199.64 to 200.43 kHz, codes 4 to 8, untrimmed 253.0 to 257.3 kHz |
-| temperature error at typical, −40 to 100 °C | 10 | 0.05 to 0.53 °C; readings at −40 °C with a sigma of 0.35 °C | 0.10 to 0.52 °C, worst 0.516 °C (sample 4, −40 °C); trimmed codes 56 to 62; readings at −40 °C with a sigma of 0.36 °C |
+MISMATCH_TABLE
 
-Every sample oscillated and trimmed into range, and every temperature
-error that was measured is within 2.5 °C. On the extracted core a trim
-took 282 to 495 s of CPU, and a temperature run 1,088 to 1,367 s, five
-runs at a time, the last beside a CI run.
-On the schematic a trim took 236 to 420 s of CPU and a temperature run
-868 to 1052 s, on a machine shared with other runs. The untrimmed frequency's sigma over
-mismatch at typical, nominal code, is 0.73 % over the 20 samples of seed
-101 (comp bench, period at code 58) and 0.28 % over CI's 20 samples of the
-default seed. Its parts, from the seed-101 samples: comparator offset,
-2.13 mV sigma, 0.53 %; comparator delay, 7.1 ns sigma, 0.14 %; OTA
-offset, 0.65 mV sigma (loop bench), 0.16 %; mirror ratio, 0.09 % (mirror
-bench); reset width, 2.2 ns sigma, 0.04 %. These add to 0.59 % in root
-sum square; the rest was not split. The comparator's offset drifts from
-−40 to 100 °C with a sigma of 0.62 mV and a mean of −0.51 mV (comp
-bench, 10 samples, seed 101), against 0.9 mV sigma before.
+Each period of each sample was split into its parts (tsens.results, the
+table doc/results/tempco_parts.csv): the OTA's offset (V_A against V_REF),
+the charge (capacitor, rsil, the mirror's ratio and the leakage on VCAP,
+which the split does not separate), the comparator (its offset and delay)
+and the reset (the one-shot's pulse and the logic). The comparator's part
+was the largest before, with a sigma of 0.81 °C at slow_cold, −40 °C;
+MISMATCH_PARTS Design failures 2.14 gives the cause and the attempts.
+The comparator alone (compdrift bench, the same seed) shows the cut: the
+sigma of its delay's change from −40 to 100 °C, its offset included, is
+2.6, 2.3 and 2.7 ns at typical, slow_cold and fast_hot, against 5.4,
+12.3 and 8.8 ns before. The reference detector's threshold over 10
+samples is 245 to 253 mV at slow_cold and 298 to 307 mV at fast_hot at
+both ends of the range (detector bench, sigma 2.3 to 2.5 mV), against
+129 mV and a sample with no threshold above 0.1 V at fast_hot, 100 °C
+before.
 
 ### Crossings
 
