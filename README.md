@@ -33,91 +33,27 @@ delays are not ratiometric.
 
 ## Results
 
-The extracted column is from the last whole `signoff run` of
-signoff/tsens.toml, in which igen is its extracted layout and every other
-block its schematic with estimated wire loads. The schematic column is the
-same commit's circuits with igen simulated from its schematic. Every
-figure is from transistors.
+Every figure is from transistors, with igen simulated from its extracted
+layout and ramp, comp and oneshot from their schematics with estimated
+wire loads, unless the row says model or RTL. Run: `signoff run
+signoff/tsens.toml` inside `make check`, by .ci/run on a clean clone of
+main at commit CI_RUN beside the specification's lock, with an empty HOME,
+2026-12-25; signoff/tsens.toml CI_TSENS and signoff/igen.toml CI_IGEN. The
+.ci/run took CI_WALL of wall time and CI_CPU of CPU (each command bench
+prints its own, cpu_s). The earlier columns of this table (the schematic,
+and the extracted core before the comparator, the detector and the ramp
+changed) are in the history of this file; the rows were not rerun on the
+schematic.
 
-Extracted core, run: `signoff run signoff/tsens.toml` inside `make check`,
-by .ci/run on a clean clone of main at commit 148c145 beside the
-specification's lock, with an empty HOME, 2026-12-24. It ended in SIGNOFF
-FAIL only because its temperature run at fast_hot passed the 30-minute
-limit on a machine shared with make mismatch. The temperature_error rows
-come from the .ci/run at commit c0dcfd3, the same circuits, alone on the
-machine: 0.025, 0.227 and 0.347 °C at typical, slow_cold and fast_hot
-(992, 965 and 1,126 s of CPU). signoff/igen.toml: SIGNOFF PASS in both
-runs. The .ci/run at commit 4ddd647 gave every figure of the extracted
-column again, unchanged, and the rows of the model and the counter, and
-ended in SIGNOFF PASS for signoff/tsens.toml and signoff/igen.toml.
+| Row | Limit | Worst (where); range over the runs | Status |
+|---|---|---|---|
+ROW_TABLE
 
-Schematic, run: `signoff sim signoff/tsens.toml BENCH --schematic` for
-every bench that carries a row, at the three corners, circuits of commit
-d434ba2 with the master curve of commit 7015f3e, 2026-12-24. Its trims
-waited 8 us after a code change (16 us since commit 986cbd9, failures 5.9).
-The ramp is centred for the extracted core's wiring, so the schematic runs
-2.3 % fast, picks codes 2 to 111 and misses trim_spare at fast_hot. The
-rows are judged on the extracted core.
-
-| Row | Limit | Schematic: worst (where) | Extracted core: worst (where), range | Status |
-|---|---|---|---|---|
-| temperature_error | ≤ 2.5 °C | 0.331 °C (fast_hot) | 0.347 °C (fast_hot, at −40 °C), 0.025 (typical) to 0.347; run at c0dcfd3 | met |
-| frequency_trimmed | 199.4 to 200.6 kHz | 199.68 kHz (slow_cold); codes 2, 53, 111 | 199.7 kHz (slow_cold 27), 199.7 to 200.2 | met |
-| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 200.41 kHz (typical, sample 9), 199.60 to 200.41 | 200.4 kHz (typical 27 sample 13), 199.7 to 200.4 | met |
-| supply_change | ≤ 0.4 % | 0.142 % (slow_cold) | 0.1361 % (slow_cold 27), 0.08383 to 0.1361 | met |
-| power | ≤ 15 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | met |
-| disabled_current | ≤ 100 nA | 62.3 nA (fast_hot, 1.32 V, 100 °C) | 62.96 nA (fast_hot 100 1.32) | met |
-| oscillation_typical | 194 to 206 kHz | 204.41 kHz (typical, 27 °C) | 199.8 kHz (typical 27) | met |
-| oscillation_corners | 115 to 350 kHz | 133.52 kHz (slow_cold, 100 °C) | 130.7 kHz (slow_cold 100), 130.7 to 321.6 | met |
-| loop_phase_margin | ≥ 50° | 64.1° (fast_hot, 100 °C) | 60.25° (fast_hot 100), 60.25 to 98.92 | met |
-| loop_startup | ≤ 100 µs | 51.4 µs (slow_cold, −40 °C) | 58 µs (slow_cold -40), 22.21 to 58 | met |
-| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | 99.93 mV (slow_cold -40), 99.93 to 799.4 | met |
-| loop_settled_fine (project row) | ≤ 80 µs | 71.4 µs (slow_cold, −40 °C) | 78.06 µs (slow_cold -40), 32.27 to 78.06 | met |
-| trim_spare (project row) | ≥ 3 % | 1.20 % (fast_hot), missed: the ramp is centred for the extracted core | 3.158 % (slow_cold 27), 3.158 to 30.67 | met |
-| trim_step (project row) | ≤ 0.58 % | 0.564 % (fast_hot) | 0.5512 % (fast_hot 27), 0.2737 to 0.5512 | met |
-| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | 0.6 ns (slow_cold 100), 0.2 to 0.6 | met |
-| reset_empty (project row) | ≤ 5 mV | 0.94 mV (slow_cold, −40 °C) | 0.9243 mV (slow_cold -40), 0.5705 to 0.9243 | met |
-| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00027 % (slow_cold, −40 °C) | 0.0001817 % (slow_cold -40), -0.0001761 to 0.0001817 | met |
-| temperature_error_stretch | ≤ 1.0 °C | 0.331 °C (fast_hot) | 0.347 °C (fast_hot); run at c0dcfd3 | met |
-| power_stretch | ≤ 6 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | missed, pending |
-| igen_startup (signoff/igen.toml) | ≤ 100 µs | 51.4 µs (loop_startup, same deck) | 58.0 µs (slow_cold −40), 22.2 to 58.0 | met |
-| untrimmed_frequency | reported | 204.41 kHz (typical), 163.77 to 262.26 | 199.8 kHz (typical 27), 160.3 to 255.7 | measured |
-| untrimmed_frequency_mismatch | reported | 203.83 to 205.89, 20 samples | 200.7 kHz (typical 27 sample 1), 198.5 to 201.2 | measured |
-| trim_residual | reported | −0.160 to 0.116 % | -0.1215 % (typical 27), -0.1288 to 0.1022 | measured |
-| core_area, igen_area | reported | | 5.349e+05 µm² (the bounding box of igen) | measured |
-| quantization_step (model) | ≤ 0.2 °C | | 0.124 °C (slow_cold, at 100 °C); CI at 4ddd647 | met |
-| model_agreement (model against transistors, 27 °C) | ≤ 1 % | | 0.059 % (typical); CI at 4ddd647 | met |
-| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | | 0 and 0; CI at 4ddd647 | met |
-| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | | 414.62 ns and 0.1166 ns; CI at 4ddd647 | met |
-| counter_route_violations | 0 | | 0; CI at 4ddd647 | met |
-| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | | +0.025 count; CI at 4ddd647 | met |
-
-The extra benches of the run at 148c145, which carry no row: V_CAP leakage
-at fast_hot, fast-corner code 6, 0.043 % of the 591 nA charging current
-on average and 0.57 % at worst (switch leakage 0.84 nA); the reference
-bench at typical holds FOUT at 0 V and RST at 1.2 V for V_REF of 0 V and
-0.2 V; V_REF rejection at typical: f is 199.63, 199.76 and 199.87 kHz at
-V_REF −5 %, nominal and +5 %, a change of 0.121 %; the mirror bench, on the
-mirror's schematic, over 20 samples at typical gives the base-to-master
-ratio a sigma of 0.09 % and the largest code step 1.03 to 1.41 LSB.
-signoff labels the rows of the decks that include blocks/tsens.spice (the
-converter level, with its estimated wire loads) as measured on the
-schematic, although igen in them is the extracted netlist: each run's
-cells.spice opens with "igen, extracted by the project", and signoff's
-notes list ramp, comp and oneshot as the blocks simulated from their
-SPICE netlists. The loop and startup rows, on igen alone, are labelled
-configured. signoff notes that the operating points of the osc, loop,
-startup and comp benches converged only through ngspice's transient
-fallback; the loop bench takes its operating point from a start-up
-transient on purpose, and the others judge only transient figures or the
-comp bench's offset sweep. In the run at 148c145, which shared the
-machine with make mismatch, the command benches took 289 to 495 s of CPU
-for a trim, 499 to 707 s for a supply run and 1,129 to 1,133 s for a
-temperature run, and the temperature run at fast_hot passed signoff's
-30-minute limit, so that run ended in SIGNOFF FAIL with no value for
-temperature_error at fast_hot. Temperature runs may now take 45 minutes.
-In the .ci/run at c0dcfd3, alone on the machine, a temperature run took
-965 to 1,126 s of CPU.
+The power_stretch row is missed and listed in signoff/pending.
+The extra benches, which carry no row (`make extras`: VCAP leakage, V_REF
+rejection, the mirror over mismatch and noise), ran in the same .ci/run;
+their figures in the datasheet are those of the earlier runs that it
+names, on the earlier comparator and ramp.
 
 ### Drawn current generator
 
