@@ -409,7 +409,12 @@ signoff/pending.
        to 2.6, 2.3 and 2.7 ns at typical, slow_cold and fast_hot. The
        ramp was re-centred to 8.92 pF for the longer delay and the master
        curve refitted.
-     - AFTER_B6
+     - make mismatch on the final circuits (seed 101, 10 samples a corner,
+       commit 6c259ff, 2026-12-24/25): worst |error| 0.47, 0.64 and
+       0.52 °C and mean plus three sigma 0.73, 1.11 and 0.92 °C at typical,
+       slow_cold and fast_hot, all at 100 °C; the comparator's part 0.05
+       to 0.16 °C, beside the charge's 0.12 to 0.15 °C and the OTA's 0.10
+       to 0.12 °C at 100 °C. The 1.0 °C aim is missed at slow_cold only.
    * - B2
      - The reference detector's threshold was one V_GS: 287 mV at
        slow_cold, -40 °C to 129 mV at fast_hot, 100 °C (detector bench on
@@ -424,4 +429,10 @@ signoff/pending.
        frequency at 0.36 V; the detector bench's threshold is a project
        row, and make mismatch runs it over samples. The readout refuses a
        count below its valid range as a stopped converter's.
-     - AFTER_B2
+     - detector bench at every corner, -40 and 100 °C: 249, 277 and 303 mV
+       at slow_cold, typical and fast_hot, within 1 mV over temperature;
+       over 10 samples (make mismatch) 245 to 253 mV at slow_cold and 298
+       to 307 mV at fast_hot. Reference bench at every corner, -40 and
+       100 °C: FOUT under 1 uV and RST at VDD with V_REF at 0 and 0.2 V;
+       the frequency at 0.36 V within REF_WORST of that at 0.4 V (CI_RUN).
+       tests/test_counts.py, a count file whose converter stopped part way.

@@ -88,12 +88,25 @@ curve was refitted to the typical sweep on the extracted core.
 `make mismatch` (seed 101, 10 samples a corner, the extracted core) was run
 twice on 2026-12-24: on the circuits of commit 9f4d6b4, before the
 comparator was resized and the reference detector redrawn, and on the
-final circuits of this table, MISMATCH_RUN. The error is the reading
+final circuits of this table, at commit 6c259ff (the circuits and master
+curve of the .ci/run above; commits since then changed benches and text only). The error is the reading
 after the one-point trim at 27 °C against the master curve, at each of
 −40, −20, 0, 50, 75 and 100 °C; the worst |error| and mean plus three
 sigma (|mean| + 3σ) are the largest over those temperatures.
 
-MISMATCH_TABLE
+| Corner | Worst \|error\|, before → after | Mean + 3σ, before → after | Largest σ, before → after | Trimmed codes, after |
+|---|---|---|---|---|
+| typical | 0.52 °C (−40 °C) → 0.47 °C (100 °C) | 1.13 °C (−40 °C) → 0.73 °C (100 °C) | 0.36 → 0.24 °C | 57 to 59 |
+| slow_cold | 1.36 °C (−40 °C) → 0.64 °C (100 °C) | 2.61 °C (−40 °C) → 1.11 °C (100 °C) | 0.84 → 0.25 °C | 118 to 120 |
+| fast_hot | 1.11 °C (100 °C) → 0.52 °C (100 °C) | 1.74 °C (100 °C) → 0.92 °C (100 °C) | 0.52 → 0.24 °C | 5 to 6 |
+
+All 60 samples oscillated, trimmed into range and read every temperature.
+After the change the mean error at 100 °C is +0.001, +0.347 and
++0.209 °C at typical, slow_cold and fast_hot, with a sigma of 0.245, 0.255
+and 0.237 °C; every corner is within the 2.5 °C of the specification at
+three sigma, and within the 1.0 °C aim at typical and fast_hot but not at
+slow_cold, 100 °C (1.11 °C). The tables are doc/results/tempco_statistics.csv
+and doc/results/tempco_parts.csv (`make results`).
 
 Each period of each sample was split into its parts (tsens.results, the
 table doc/results/tempco_parts.csv): the OTA's offset (V_A against V_REF),
@@ -101,7 +114,10 @@ the charge (capacitor, rsil, the mirror's ratio and the leakage on VCAP,
 which the split does not separate), the comparator (its offset and delay)
 and the reset (the one-shot's pulse and the logic). The comparator's part
 was the largest before, with a sigma of 0.81 °C at slow_cold, −40 °C;
-MISMATCH_PARTS Design failures 2.14 gives the cause and the attempts.
+after the change it is 0.05 to 0.06 °C at −40 °C and 0.14 to 0.16 °C at
+100 °C, beside the charge's 0.12 to 0.15 °C and the OTA's 0.10 to 0.12 °C
+at 100 °C, which are now of the same size; the reset's is 0.01 to
+0.03 °C. Design failures 2.14 gives the cause and the attempts.
 The comparator alone (compdrift bench, the same seed) shows the cut: the
 sigma of its delay's change from −40 to 100 °C, its offset included, is
 2.6, 2.3 and 2.7 ns at typical, slow_cold and fast_hot, against 5.4,
