@@ -100,8 +100,8 @@ typical, 27 °C.
      - 20 ms counter on the tag clock, standard cells (section 7)
      - not simulated for power
 
-The supply current in total is POWER_UA µA (POWER_UW µW at 1.2 V, the power
-row, CI_RUN). The OTA's current is from the loop bench at commit f462d7a,
+The supply current in total is 6.05 µA (7.26 µW at 1.2 V, the power
+row, power bench, signoff sim at typical, 2026-12-25). The OTA's current is from the loop bench at commit f462d7a,
 before the loop bench moved onto the drawn igen, the charging current from
 the model bench (CI 4ddd647), the comparator's from the comp bench in the
 loop at typical, -40 and 100 °C, and the one-shot's detector from the
@@ -133,11 +133,11 @@ The macro's pins are listed below. Digital pins are CMOS levels of VDD.
        impedance. Below the reference detector's threshold, 3/13 of VDD,
        the converter is held in reset and FOUT low: 249, 277 and 303 mV at
        slow_cold (1.08 V), typical (1.2 V) and fast_hot (1.32 V), the same
-       within 1 mV at -40 and 100 °C (detector bench, CI_RUN), and 245 to
+       within 1 mV at -40 and 100 °C (detector bench, signoff sim at each corner, 2026-12-24), and 245 to
        253 mV at slow_cold and 298 to 307 mV at fast_hot over 10 mismatch
        samples at both ends of the range (sigma 2.3 to 2.5 mV; make
-       mismatch, seed 101, MISMATCH_RUN). The temperature error holds for a
-       V_REF of VREF_RANGE held from the trim to the reading (section 3)
+       mismatch, seed 101, commit 6c259ff). The temperature error holds for a
+       V_REF of 0.36 to 0.42 V held from the trim to the reading (section 3)
    * - EN
      - input
      - high runs the converter; low powers every block down, holds the
@@ -173,10 +173,10 @@ The converter is specified under the conditions below.
      - -40 to 100 °C
      -
    * - V_REF
-     - 0.4 V, VREF_RANGE
+     - 0.4 V, 0.36 to 0.42 V
      - ±5 % moves f by 0.121 % (section 1.1); at 0.36 V, 10 % low, f is
-       within VREF_LOW_PCT % of f at 0.4 V at every corner at -40 and
-       100 °C (reference bench, CI_RUN), so a trim and a reading at the same
+       within 0.18 % of f at 0.4 V at every corner at -40 and
+       100 °C (reference bench, signoff sim at slow_cold and fast_hot, 2026-12-24, -0.179 % at worst at slow_cold, -40 °C; at typical -0.128 % on windows of eight periods), so a trim and a reading at the same
        V_REF in that range meet the temperature error; 0.2 V and 0 V stop
        the converter (FOUT low, RST high) at every corner
    * - CLK of tcount

@@ -35,25 +35,59 @@ delays are not ratiometric.
 
 Every figure is from transistors, with igen simulated from its extracted
 layout and ramp, comp and oneshot from their schematics with estimated
-wire loads, unless the row says model or RTL. Run: `signoff run
-signoff/tsens.toml` inside `make check`, by .ci/run on a clean clone of
-main at commit CI_RUN beside the specification's lock, with an empty HOME,
-2026-12-25; signoff/tsens.toml CI_TSENS and signoff/igen.toml CI_IGEN. The
-.ci/run took CI_WALL of wall time and CI_CPU of CPU (each command bench
-prints its own, cpu_s). The earlier columns of this table (the schematic,
-and the extracted core before the comparator, the detector and the ramp
-changed) are in the history of this file; the rows were not rerun on the
-schematic.
+wire loads, unless the row says model or RTL. A .ci/run of the final
+circuits (commit 4cb39c3, on a clean clone with an empty HOME) was started
+on 2026-12-25 and had not ended when this section was written, so the
+table below is still that of the earlier circuits (the .ci/run at commits
+c0dcfd3 and 4ddd647), before the comparator was resized, the reference
+detector redrawn and the ramp re-centred; its figures are not those of
+the circuits in blocks/. Of the final circuits, the benches run one at a
+time give: power 7.26 µW at typical (power bench, 2026-12-25), disabled
+current 68.2 nA at fast_hot, code 0 (disabled bench, codes 0, 58 and 127),
+comp_edge 0.5 ns and reset_empty 1.05 mV at worst (comp bench at each
+corner), the reference rows met at slow_cold and fast_hot, and the
+detector's threshold 249 to 303 mV (detector bench), all 2026-12-24;
+the nominal temperature error 0.028, 0.353 and 0.211 °C at typical,
+slow_cold and fast_hot (the nominal runs of make mismatch, commit 6c259ff).
 
-| Row | Limit | Worst (where); range over the runs | Status |
-|---|---|---|---|
-ROW_TABLE
+| Row | Limit | Schematic: worst (where) | Extracted core: worst (where), range | Status |
+|---|---|---|---|---|
+| temperature_error | ≤ 2.5 °C | 0.331 °C (fast_hot) | 0.347 °C (fast_hot, at −40 °C), 0.025 (typical) to 0.347; run at c0dcfd3 | met |
+| frequency_trimmed | 199.4 to 200.6 kHz | 199.68 kHz (slow_cold); codes 2, 53, 111 | 199.7 kHz (slow_cold 27), 199.7 to 200.2 | met |
+| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 200.41 kHz (typical, sample 9), 199.60 to 200.41 | 200.4 kHz (typical 27 sample 13), 199.7 to 200.4 | met |
+| supply_change | ≤ 0.4 % | 0.142 % (slow_cold) | 0.1361 % (slow_cold 27), 0.08383 to 0.1361 | met |
+| power | ≤ 15 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | met |
+| disabled_current | ≤ 100 nA | 62.3 nA (fast_hot, 1.32 V, 100 °C) | 62.96 nA (fast_hot 100 1.32) | met |
+| oscillation_typical | 194 to 206 kHz | 204.41 kHz (typical, 27 °C) | 199.8 kHz (typical 27) | met |
+| oscillation_corners | 115 to 350 kHz | 133.52 kHz (slow_cold, 100 °C) | 130.7 kHz (slow_cold 100), 130.7 to 321.6 | met |
+| loop_phase_margin | ≥ 50° | 64.1° (fast_hot, 100 °C) | 60.25° (fast_hot 100), 60.25 to 98.92 | met |
+| loop_startup | ≤ 100 µs | 51.4 µs (slow_cold, −40 °C) | 58 µs (slow_cold -40), 22.21 to 58 | met |
+| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | 99.93 mV (slow_cold -40), 99.93 to 799.4 | met |
+| loop_settled_fine (project row) | ≤ 80 µs | 71.4 µs (slow_cold, −40 °C) | 78.06 µs (slow_cold -40), 32.27 to 78.06 | met |
+| trim_spare (project row) | ≥ 3 % | 1.20 % (fast_hot), missed: the ramp is centred for the extracted core | 3.158 % (slow_cold 27), 3.158 to 30.67 | met |
+| trim_step (project row) | ≤ 0.58 % | 0.564 % (fast_hot) | 0.5512 % (fast_hot 27), 0.2737 to 0.5512 | met |
+| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | 0.6 ns (slow_cold 100), 0.2 to 0.6 | met |
+| reset_empty (project row) | ≤ 5 mV | 0.94 mV (slow_cold, −40 °C) | 0.9243 mV (slow_cold -40), 0.5705 to 0.9243 | met |
+| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00027 % (slow_cold, −40 °C) | 0.0001817 % (slow_cold -40), -0.0001761 to 0.0001817 | met |
+| temperature_error_stretch | ≤ 1.0 °C | 0.331 °C (fast_hot) | 0.347 °C (fast_hot); run at c0dcfd3 | met |
+| power_stretch | ≤ 6 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | missed, pending |
+| igen_startup (signoff/igen.toml) | ≤ 100 µs | 51.4 µs (loop_startup, same deck) | 58.0 µs (slow_cold −40), 22.2 to 58.0 | met |
+| untrimmed_frequency | reported | 204.41 kHz (typical), 163.77 to 262.26 | 199.8 kHz (typical 27), 160.3 to 255.7 | measured |
+| untrimmed_frequency_mismatch | reported | 203.83 to 205.89, 20 samples | 200.7 kHz (typical 27 sample 1), 198.5 to 201.2 | measured |
+| trim_residual | reported | −0.160 to 0.116 % | -0.1215 % (typical 27), -0.1288 to 0.1022 | measured |
+| core_area, igen_area | reported | | 5.349e+05 µm² (the bounding box of igen) | measured |
+| quantization_step (model) | ≤ 0.2 °C | | 0.124 °C (slow_cold, at 100 °C); CI at 4ddd647 | met |
+| model_agreement (model against transistors, 27 °C) | ≤ 1 % | | 0.059 % (typical); CI at 4ddd647 | met |
+| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | | 0 and 0; CI at 4ddd647 | met |
+| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | | 414.62 ns and 0.1166 ns; CI at 4ddd647 | met |
+| counter_route_violations | 0 | | 0; CI at 4ddd647 | met |
+| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | | +0.025 count; CI at 4ddd647 | met |
 
 The power_stretch row is missed and listed in signoff/pending.
 The extra benches, which carry no row (`make extras`: VCAP leakage, V_REF
-rejection, the mirror over mismatch and noise), ran in the same .ci/run;
-their figures in the datasheet are those of the earlier runs that it
-names, on the earlier comparator and ramp.
+rejection, the mirror over mismatch and noise), are quoted in the
+datasheet from the earlier runs that it names, on the earlier comparator
+and ramp.
 
 ### Drawn current generator
 
@@ -88,8 +122,8 @@ curve was refitted to the typical sweep on the extracted core.
 `make mismatch` (seed 101, 10 samples a corner, the extracted core) was run
 twice on 2026-12-24: on the circuits of commit 9f4d6b4, before the
 comparator was resized and the reference detector redrawn, and on the
-final circuits of this table, at commit 6c259ff (the circuits and master
-curve of the .ci/run above; commits since then changed benches and text only). The error is the reading
+final circuits, at commit 6c259ff (the circuits and master curve in
+blocks/ and tsens/; commits since then changed benches and text only). The error is the reading
 after the one-point trim at 27 °C against the master curve, at each of
 −40, −20, 0, 50, 75 and 100 °C; the worst |error| and mean plus three
 sigma (|mean| + 3σ) are the largest over those temperatures.
@@ -105,11 +139,13 @@ After the change the mean error at 100 °C is +0.001, +0.347 and
 +0.209 °C at typical, slow_cold and fast_hot, with a sigma of 0.245, 0.255
 and 0.237 °C; every corner is within the 2.5 °C of the specification at
 three sigma, and within the 1.0 °C aim at typical and fast_hot but not at
-slow_cold, 100 °C (1.11 °C). The tables are doc/results/tempco_statistics.csv
-and doc/results/tempco_parts.csv (`make results`).
+slow_cold, 100 °C (1.11 °C). The figures are those of tsens.results'
+statistics and split (statistics_rows and parts_rows) over the two runs'
+logs; `make results` writes them as doc/results/tempco_statistics.csv and
+tempco_parts.csv once a whole signoff run of the same circuits is beside
+them, which was not yet done.
 
-Each period of each sample was split into its parts (tsens.results, the
-table doc/results/tempco_parts.csv): the OTA's offset (V_A against V_REF),
+Each period of each sample was split into its parts (tsens.results): the OTA's offset (V_A against V_REF),
 the charge (capacitor, rsil, the mirror's ratio and the leakage on VCAP,
 which the split does not separate), the comparator (its offset and delay)
 and the reset (the one-shot's pulse and the logic). The comparator's part
