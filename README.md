@@ -47,7 +47,10 @@ current 68.2 nA at fast_hot, code 0 (disabled bench, codes 0, 58 and 127),
 comp_edge 0.5 ns and reset_empty 1.05 mV at worst (comp bench at each
 corner), the reference rows met at slow_cold and fast_hot, and the
 detector's threshold 249 to 303 mV (detector bench), all 2026-12-24;
-the nominal temperature error 0.028, 0.353 and 0.211 °C at typical,
+trim_spare missed, 2.80 % at slow_cold and 2.99 % at fast_hot against 3 %
+(trim bench of that .ci/run, read from its run folders; listed in
+signoff/pending, design failures 4.8); the nominal temperature error
+0.028, 0.353 and 0.211 °C at typical,
 slow_cold and fast_hot (the nominal runs of make mismatch, commit 6c259ff).
 
 | Row | Limit | Schematic: worst (where) | Extracted core: worst (where), range | Status |
