@@ -220,23 +220,23 @@ def statistics_rows(runs):
         for temp, _, read in points:
             if temp != TRIM_TEMP:
                 errors.setdefault((run.corner, temp), []).append(read - temp)
-    rows, worst = [], {}
+    rows, per_corner = [], {}
     for (corner, temp), values in sorted(errors.items(), key=lambda item: (
             corner_key(item[0][0]), item[0][1])):
         mean, spread = float(np.mean(values)), sigma(values)
         figures = (max(abs(value) for value in values), mean, spread, abs(mean) + 3 * spread)
         rows.append([corner, f"{temp:g}", str(len(values))] + [number(value) for value in figures])
-        top = worst.setdefault(corner, [len(values), 0.0, 0.0, 0.0, 0.0])
-        top[0] = min(top[0], len(values))
-        for index, value in enumerate(figures, start=1):
-            key = abs(value) if index == 2 else value
-            if index != 2 and not math.isnan(value) and value > top[index]:
-                top[index] = value
-            elif index == 2 and key > abs(top[2]):
-                top[2] = value
-    for corner in sorted(worst, key=corner_key):
-        count, *figures = worst[corner]
-        rows.append([corner, "worst", str(count)] + [number(value) for value in figures])
+        per_corner.setdefault(corner, []).append((len(values), figures))
+
+    def largest(values, key=lambda value: value):
+        # a sigma of one sample is nan and is left out; 0 when none is left
+        return max([0.0] + [value for value in values if not math.isnan(value)], key=key)
+
+    for corner in sorted(per_corner, key=corner_key):
+        counts = [count for count, _ in per_corner[corner]]
+        worst_abs, means, spreads, bounds = zip(*(figures for _, figures in per_corner[corner]))
+        figures = (largest(worst_abs), largest(means, key=abs), largest(spreads), largest(bounds))
+        rows.append([corner, "worst", str(min(counts))] + [number(value) for value in figures])
     return rows
 
 
