@@ -130,13 +130,13 @@ crossings:
 	signoff sim crossings/tsens.toml oneshot --corner $(CROSSINGS) \
 	  --at temp=-40,100 --out build/crossings/oneshot
 
-# The extras and the drawn core's configuration share the machine, then the
-# converter's configuration runs alone on it.
+# The extras, the drawn core's configuration and the converter's share the
+# machine: the core's DRC, LVS and extraction run one thread each, and the
+# converter's transients fill the other cores around them.
 check: test
 	mkdir -p build
 	$(MAKE) extracted cosim
-	$(MAKE) -j5 extras $(addprefix signoff-,$(filter-out tsens,$(CONFIGS)))
-	$(MAKE) signoff-tsens
+	$(MAKE) -j8 extras $(addprefix signoff-,$(CONFIGS))
 
 clean:
 	rm -rf build

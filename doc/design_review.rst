@@ -66,8 +66,9 @@ The first review found seven serious and ten minor faults.
    * - S7
      - The CPU plan undercounts the runs and the longest run.
      - serious
-     - TRIM is stepped inside one transient, windows are 21 periods, and each
-       command bench prints its CPU seconds.
+     - A trim search runs in one transient, TRIM set between windows while
+       ngspice waits in pipe mode; windows are 11 periods (5 for the fit
+       readings), and each command bench prints its CPU seconds.
      - cpu_s figure of every command bench
    * - M1
      - VDD-referred delays grow 20 % over the supply range.

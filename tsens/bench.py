@@ -23,11 +23,15 @@ TARGET_HZ = 200e3
 # A window of (N + 1) periods holds at least N whole periods at any phase.
 # The fit readings are untrimmed, and the slowest is slow_cold at the nominal
 # code, about 160 kHz at 27 C, less 4 sigma of mismatch at up to 3 % sigma.
+# The halves of 21-period windows agreed within 0.001 % in every run of make
+# mismatch (30 trims), so 11 periods read the frequency to some 0.002 %,
+# and the fit, which needs 0.05 %, takes 5.
 SLOWEST_UNTRIMMED_HZ = 140e3
-FIT_PERIODS = 8
-FIT_WINDOW = (FIT_PERIODS + 1) / SLOWEST_UNTRIMMED_HZ      # 64 us
-WINDOW = 113e-6              # 21 periods down to 186 kHz, near the trimmed code
-WIDE_WINDOW = 136e-6         # 21 periods down to 155 kHz, trimmed, over temperature
+FIT_PERIODS = 5
+FIT_WINDOW = (FIT_PERIODS + 1) / SLOWEST_UNTRIMMED_HZ      # 43 us
+PERIODS = 11
+WINDOW = 62e-6               # 11 periods down to 186 kHz, near the trimmed code
+WIDE_WINDOW = 74e-6          # 11 periods down to 155 kHz, trimmed, over temperature
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 TEMPERATURES = (-40.0, -20.0, 0.0, 50.0, 75.0, 100.0)
@@ -39,34 +43,36 @@ def figure(name, value):
 
 
 def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD, parts=False):
-    """Trim search at 27 C and 1.2 V, TRIM stepped inside each transient.
+    """Trim search at 27 C and 1.2 V in one transient, TRIM set between windows.
 
     With parts, the stepping readings also split their periods, so that the
     chosen code's window carries its split.
     """
     calls = []
     seen = {}
+    probes = spice.PROBES + spice.PART_PROBES if parts else spice.PROBES
 
-    def measure(codes):
-        calls.append(codes)
-        if len(calls) == 1:
-            # The two fit readings need only 0.05 %, so they take short windows.
-            window, minimum = FIT_WINDOW, FIT_PERIODS
-        else:
-            (c0, f0), (c1, f1) = list(seen.items())[:2]   # the fit readings
-            a, dead_time = trim.fit_period(c0, 1 / f0, c1, 1 / f1, BASE)
-            slowest = min(1 / (a / (BASE + code) + dead_time) for code in codes)
-            window, minimum = max(WINDOW, 21.5 / (0.98 * slowest)), 20
-        windows = spice.measure(corner, list(codes), window, f"trim{len(calls)}",
-                                temp=temp, vdd=vdd, minimum_periods=minimum,
-                                parts=parts and len(calls) > 1)
-        for code, result in zip(codes, windows):
-            seen.setdefault(code, result.f_hz)
-            measure.windows[code] = result
-        return [result.f_hz for result in windows]
+    with spice.Transient(corner, "trim", NOMINAL, temp=temp, vdd=vdd, probes=probes) as run:
+        def measure(codes):
+            calls.append(codes)
+            if len(calls) == 1:
+                # The two fit readings need only 0.05 %, so they take short windows.
+                window, minimum = FIT_WINDOW, FIT_PERIODS
+            else:
+                (c0, f0), (c1, f1) = list(seen.items())[:2]   # the fit readings
+                a, dead_time = trim.fit_period(c0, 1 / f0, c1, 1 / f1, BASE)
+                slowest = min(1 / (a / (BASE + code) + dead_time) for code in codes)
+                window, minimum = max(WINDOW, (PERIODS + 0.5) / (0.98 * slowest)), PERIODS
+            wave, spans = run.windows(list(codes), window)
+            windows = spice.read_windows(wave, spans, f"trim reading {len(calls)}", run.supply,
+                                         minimum, parts and len(calls) > 1)
+            for code, result in zip(codes, windows):
+                seen.setdefault(code, result.f_hz)
+                measure.windows[code] = result
+            return [result.f_hz for result in windows]
 
-    measure.windows = {}
-    result = trim.search(measure, BASE, NOMINAL, TARGET_HZ)
+        measure.windows = {}
+        result = trim.search(measure, BASE, NOMINAL, TARGET_HZ)
     return result, measure.windows[result.code]
 
 
@@ -109,7 +115,7 @@ def run_tempco(corner):
     reads, trues = [TRIM_TEMP], [TRIM_TEMP]
     for temp in TEMPERATURES:
         (at,) = spice.measure(corner, [result.code], WIDE_WINDOW, f"t{temp:+.0f}",
-                              temp=temp, vdd=TRIM_VDD, parts=True)
+                              temp=temp, vdd=TRIM_VDD, minimum_periods=PERIODS, parts=True)
         read = float(curve.temperature(at.f_hz / result.f_hz))
         figure(at_temp("f", temp, "khz"), at.f_hz / 1e3)
         figure(at_temp("read", temp, "c"), read)
@@ -127,7 +133,7 @@ def run_supply(corner):
     values = {TRIM_VDD: result.f_hz}
     for vdd in (1.08, 1.32):
         (at,) = spice.measure(corner, [result.code], WINDOW, f"vdd{vdd:.2f}",
-                              temp=TRIM_TEMP, vdd=vdd)
+                              temp=TRIM_TEMP, vdd=vdd, minimum_periods=PERIODS)
         values[vdd] = at.f_hz
         figure(f"f_{int(round(vdd * 100))}_khz", at.f_hz / 1e3)
     figure("change_pct", 100 * (max(values.values()) - min(values.values())) / values[TRIM_VDD])
@@ -137,7 +143,7 @@ def run_rejection(corner):
     values = {}
     for scale in (0.95, 1.0, 1.05):
         (at,) = spice.measure(corner, [NOMINAL], WINDOW, f"vref{scale:.2f}",
-                              vref=round(corner.vref * scale, 6))
+                              vref=round(corner.vref * scale, 6), minimum_periods=PERIODS)
         values[scale] = at.f_hz
         figure(f"f_vref_{int(round(scale * 100))}_khz", at.f_hz / 1e3)
     figure("vref_change_pct", 100 * (values[1.05] - values[0.95]) / values[1.0])
@@ -146,7 +152,8 @@ def run_rejection(corner):
 def run_sweep(corner, output):
     rows = []
     for temp in SWEEP:
-        (at,) = spice.measure(corner, [NOMINAL], WIDE_WINDOW, f"s{temp:+.0f}", temp=temp)
+        (at,) = spice.measure(corner, [NOMINAL], WIDE_WINDOW, f"s{temp:+.0f}", temp=temp,
+                             minimum_periods=PERIODS)
         rows.append((temp, at.f_hz))
         figure(at_temp("f", temp, "khz"), at.f_hz / 1e3)
     if output:

@@ -5,7 +5,8 @@
 
 A run enables the converter from its disabled state, waits for the V-to-I
 loop to settle, and then measures one frequency window for each trim code
-in its list, with a settling gap after each code change.
+in its list, with a settling gap after each code change. A trim search
+extends one run with the codes it asks for (Transient).
 """
 
 import os
@@ -62,30 +63,16 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(BITS))]
 
 
-def converter_deck(corner, codes, window, temp=None, vdd=None, vref=None, probes=PROBES):
-    """Deck text and the (code, start, stop) of each window."""
-    windows = []
-    start = ENABLE_AT + SETTLE
-    for index, code in enumerate(codes):
-        if index:
-            start += GAP
-        windows.append((code, start, start + window))
-        start += window
-    stop = start + 1e-6
+def converter_deck(corner, code, temp=None, vdd=None, vref=None):
+    """Deck text of the converter with TRIM held at code by DC sources.
 
+    The deck has no control section: a Transient drives ngspice through its
+    pipe, so that TRIM can be set between windows of one transient.
+    """
     sources = []
     for position, bit in enumerate(reversed(range(BITS))):
-        points = []
-        for index, (code, begin, _) in enumerate(windows):
-            level = code_bits(code)[position]
-            change = 0.0 if index == 0 else begin - GAP
-            if index:
-                points.append(f"{change:.9g} {{{previous}*vdd}}")
-                points.append(f"{change + 2e-9:.9g} {{{level}*vdd}}")
-            else:
-                points.append(f"0 {{{level}*vdd}}")
-            previous = level
-        sources.append(f"vt{bit}  t{bit}s  0  pwl({' '.join(points)})")
+        level = code_bits(code)[position]
+        sources.append(f"vt{bit}  t{bit}s  0  dc {{{level}*vdd}}")
         sources.append(f"rt{bit}  t{bit}s  t{bit}  1k")
 
     overrides = []
@@ -96,7 +83,7 @@ def converter_deck(corner, codes, window, temp=None, vdd=None, vref=None, probes
     if vref is not None:
         overrides.append(f".param vref={vref}")
 
-    text = f"""* converter run at {corner.name}
+    return f"""* converter run at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT / 'blocks' / 'tsens.spice'}
@@ -111,55 +98,130 @@ rref  vr0   vref  20k
 {chr(10).join(sources)}
 xdut  vdd 0 vref en t6 t5 t4 t3 t2 t1 t0 fout  tsens
 cout  fout  0     50f
-
-.control
-set num_threads=1
-save {' '.join(probes)}
-tran 5n {stop:.9g} 0 100n
-set filetype=binary
-write run.raw {' '.join(probes)}
-.endc
 .end
 """
-    return text, windows
 
 
-def run_deck(text, directory, name):
-    """Run ngspice on a deck and return its raw file's vectors."""
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    run = directory / name
-    run.mkdir(exist_ok=True)
-    (run / "run.sp").write_text(text)
-    raw = run / "run.raw"
-    if raw.exists():
-        raw.unlink()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"{run}: ngspice failed: {'; '.join(errors[:3]) or result.returncode}")
-    try:
-        return read_raw(raw)
-    except WaveformError as error:
-        raise SimulationError(str(error)) from error
+class Transient:
+    """One converter transient that grows a window at a time.
 
-
-def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimum_periods=20,
-            parts=False):
-    """Frequency windows at each code, in one transient.
-
-    With parts, each window also carries the split of its period
-    (waveform.period_parts) as its attribute parts.
+    ngspice runs in pipe mode and stops at the end of each window; while it
+    waits, the TRIM sources are set to the next code, and the run resumes.
+    So a trim search reads every code it needs after one start-up, with a
+    settling gap after each change of code. The run's vectors are written to
+    run.raw at each stop, and everything ngspice printed to run.log.
     """
-    probes = PROBES + PART_PROBES if parts else PROBES
-    text, windows = converter_deck(corner, codes, window, temp, vdd, vref, probes)
-    wave = run_deck(text, corner.directory, label)
-    supply = vdd if vdd is not None else corner.vdd
+
+    LONGEST = 5e-3            # the transient's nominal end; every run stops before it
+    MARK = "@@stopped"
+
+    def __init__(self, corner, label, code, temp=None, vdd=None, vref=None, probes=PROBES):
+        self.corner = corner
+        self.label = label
+        self.probes = probes
+        self.supply = vdd if vdd is not None else corner.vdd
+        self.code = code
+        self.stop = None          # where the transient stands, s
+        self.run = Path(corner.directory) / label
+        self.run.mkdir(parents=True, exist_ok=True)
+        (self.run / "run.sp").write_text(converter_deck(corner, code, temp, vdd, vref))
+        self.raw = self.run / "run.raw"
+        if self.raw.exists():
+            self.raw.unlink()
+        self.log = open(self.run / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.run,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self._send(["set mark=stopped", "set num_threads=1", "set filetype=binary",
+                    f"save {' '.join(probes)}"])
+
+    def _send(self, commands):
+        """Send commands, then read ngspice's output up to a mark echoed after them."""
+        for command in commands + [f"echo @@$mark"]:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise SimulationError(f"{self.run}: ngspice ended: "
+                                      f"{'; '.join(lines[-3:]) or self.process.poll()}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        self.log.write("".join(lines))
+        self.log.flush()
+        errors = [line.strip() for line in lines
+                  if line.lower().lstrip().startswith("error") or "timestep too small" in line]
+        if errors:
+            raise SimulationError(f"{self.run}: ngspice failed: {'; '.join(errors[:3])}")
+        return lines
+
+    def _set_code(self, code):
+        commands = []
+        for position, bit in enumerate(reversed(range(BITS))):
+            level = code_bits(code)[position] * self.supply
+            commands.append(f"alter vt{bit} dc = {level:.6g}")
+        self._send(commands)
+        self.code = code
+
+    def _run_to(self, time):
+        commands = [f"stop when time > {time:.9g}"]
+        if self.stop is None:
+            commands.append(f"tran 5n {self.LONGEST:.9g} 0 100n")
+        else:
+            commands = ["delete all"] + commands + ["resume"]
+        self._send(commands + [f"write run.raw {' '.join(self.probes)}"])
+        try:
+            wave = read_raw(self.raw)
+        except WaveformError as error:
+            raise SimulationError(str(error)) from error
+        self.stop = float(wave["time"][-1])
+        if self.stop < time:
+            raise SimulationError(f"{self.run}: the transient ended at {self.stop:.6g} s, "
+                                  f"before {time:.6g} s")
+        return wave
+
+    def windows(self, codes, window):
+        """Run one window at each code; the wave so far and each (code, start, stop)."""
+        spans, wave = [], None
+        for code in codes:
+            if self.stop is None:
+                if code != self.code:
+                    raise ValueError("the first window runs at the deck's code")
+                start = ENABLE_AT + SETTLE
+            else:
+                if code != self.code:
+                    self._set_code(code)
+                start = self.stop + GAP
+            wave = self._run_to(start + window)
+            spans.append((code, start, start + window))
+        return wave, spans
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def read_windows(wave, spans, label, supply, minimum_periods, parts):
+    """The frequency, and with parts the split of the period, of each window."""
     level = supply / 2
     results = []
-    for code, start, stop in windows:
+    for code, start, stop in spans:
         try:
             result = frequency(wave["time"], wave["v(fout)"], level, start, stop,
                                minimum_periods=minimum_periods)
@@ -178,6 +240,19 @@ def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimu
             result = replace(result, parts=split)
         results.append(result)
     return results
+
+
+def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimum_periods=20,
+            parts=False):
+    """Frequency windows at each code, in one transient of its own.
+
+    With parts, each window also carries the split of its period
+    (waveform.period_parts) as its attribute parts.
+    """
+    probes = PROBES + PART_PROBES if parts else PROBES
+    with Transient(corner, label, codes[0], temp, vdd, vref, probes) as run:
+        wave, spans = run.windows(codes, window)
+    return read_windows(wave, spans, label, run.supply, minimum_periods, parts)
 
 
 def cpu_seconds():
