@@ -3,18 +3,21 @@
 .include $ROOT/blocks/tsens.spice
 
 *------------------------------------------------------------------------------
-* one converter at the nominal code, run four times: V_REF at 0 V, 0.2 V,
-* 90 % and 100 % of its value
+* one converter at the nominal code, run three times: V_REF at 0 V, 0.2 V,
+* and at 100 % of its value stepping to 90 % inside the run
 *------------------------------------------------------------------------------
 * The reference sits behind 20 kohm as in the macro. At 0 V and 0.2 V the
 * detector must hold FOUT low and RST high; at 90 % of V_REF (0.36 V) the
 * converter must run at the frequency it has at V_REF, since the ramp, its
-* current and the threshold all scale with V_REF. The four runs share one
-* mismatch draw.
+* current and the threshold all scale with V_REF. The runs share one
+* mismatch draw. vs steps V_REF down by 10 % at 125 us, after the window at
+* V_REF, so one start-up serves both frequencies; in the first two runs the
+* step falls after their end.
 vdd   vdd   0     pwl(0 0 1u {vdd})
 ven   en0   0     pwl(0 0 3u 0 3.002u {vdd})
 ren   en0   en    1k
-vr    vr    0     0
+vr    vr    vr1   0
+vs    vr1   0     pwl(0 0 125u 0 125.002u {-0.1*vref})
 rr    vr    vref  20k
 vt6   t6    0     0
 vt5   t5    0     {vdd}
@@ -50,19 +53,17 @@ meas tran rst_min2 min v(xdut.rst) from=10u to=60u
 set fm2 = "$&fout_max2"
 set rm2 = "$&rst_min2"
 
-* 90 % and 100 % of V_REF: four periods in the window that opens 80 us
-* after EN, which end by 123 us at slow_cold, 100 C (7.8 us a period)
-let sag = 0.9*refv
-alter vr dc = $&sag
-tran 5n 135u 0 100n
-meas tran ta9 when v(fout)=$half/2 rise=1 td=83u
-meas tran tb9 when v(fout)=$half/2 rise=5 td=83u
-let f9 = 4/(tb9-ta9)/1000
-set f9 = "$&f9"
+* 100 % of V_REF, then 90 %: four periods in the window that opens 80 us
+* after EN, which end by 123 us at slow_cold, 100 C (7.8 us a period), then
+* four periods from 20 us after the step, when V_A has followed V_REF
 alter vr dc = $&refv
-tran 5n 135u 0 100n
+tran 5n 195u 0 100n
 meas tran ta1 when v(fout)=$half/2 rise=1 td=83u
 meas tran tb1 when v(fout)=$half/2 rise=5 td=83u
+meas tran ta9 when v(fout)=$half/2 rise=1 td=145u
+meas tran tb9 when v(fout)=$half/2 rise=5 td=145u
+let f9 = 4/(tb9-ta9)/1000
+set f9 = "$&f9"
 
 let fout_max_vref0_mv = $fm0*1000
 let fout_max_vref02_mv = $fm2*1000

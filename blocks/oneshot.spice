@@ -76,7 +76,7 @@ xm34  qb     q      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; drives five gates
 
 * timing capacitor on IB, released while q is high
 * IB charges it directly: no mirror current and no mirror error.
-xc1   IB     VSS    cap_cmim w=5.1u l=5.1u                    ; 40 fF, some 95 ns pulse at 200 nA with the pin parasitics: the pulse is not trimmed, so its corner spread narrows the trim range
+xc1   IB     VSS    cap_cmim w=5.1u l=5.1u                    ; 40 fF: 151 ns pulse at typical, 27 C, with the pin parasitics; the pulse is not trimmed, and at 79 fF its corner spread narrowed the trim range
 xm35  IB     qb     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  ; holds IB under 1 mV while idle
 
 * crossing detector, biased only while q is high

@@ -45,7 +45,7 @@ made it. The runs are identified by commit:
 
 A V-to-I loop forces the reference V_REF across an rsil resistor R, whose
 coefficient is near +0.3 %/K. A cascoded PMOS mirror copies (167 + code)/576
-of that current into a 9.14 pF cap_cmim timing capacitor. A PMOS-input
+of that current into a 9.10 pF cap_cmim timing capacitor. A PMOS-input
 comparator compares the ramp with the same V_REF node, and a one-shot, timed
 by a copy of the loop current on a small capacitor charged to V_REF, empties
 the timing capacitor and emits one FOUT pulse. The period is
@@ -86,7 +86,7 @@ typical, 27 °C.
        64 units; drawn and extracted
      - OTA with its bias 1.13 µA
    * - ramp
-     - four cap_cmim of 2.23 pF and an NMOS reset switch
+     - four cap_cmim of 2.28 pF and an NMOS reset switch
      - charging current 0.81 µA
    * - comp
      - PMOS-input continuous-time comparator, reset by the one-shot
@@ -147,8 +147,9 @@ The macro's pins are listed below. Digital pins are CMOS levels of VDD.
      - trim code, static during a conversion
    * - FOUT
      - output
-     - one pulse a period, 143 to 348 ns wide over the three corners and
-       -40 to 100 °C (the one-shot's pulse in the model's parameter files),
+     - one pulse a period, 95 to 230 ns wide over the three corners and
+       -40 to 100 °C (the one-shot's pulse in the model's parameter files,
+       make params at commit a56ba4f),
        drives 50 fF
 
 The counter's pins are listed in section 7.

@@ -65,8 +65,12 @@ EOF
 #------------------------------------------------------------------------------
 # Stock flow
 #------------------------------------------------------------------------------
+# The flow's make runs on its own: the -j and job server of a make that
+# called signoff would be handed down to it, and its steps then ran out of
+# order ('No rule to make target 2_1_floorplan.sdc').
 cd "$work"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+     make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
      WORK_HOME="$work" > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   fail "the flow failed, see build/flow/flow.log"

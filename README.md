@@ -181,9 +181,9 @@ The design values that the trim and the readout use are these.
 | Base leg | 167 units |
 | Nominal code | 58 |
 | Master | 576 units of 0.4u/30u at 3.5 nA |
-| Timing capacitor | 9.14 pF of cap_cmim, re-centred for the drawn current generator's wiring |
+| Timing capacitor | 9.10 pF of cap_cmim, re-centred for the drawn wiring, the comparator's delay and the one-shot's 40 fF |
 | R | rsil 0.5u x 14.3 mm, 200 kohm, drawn as 80 serial segments |
-| Reset pulse | about 210 ns at typical, 27 C, ratiometric (comp bench) |
+| Reset pulse | 151 ns at typical, 27 C, 95 to 230 ns over the corners and temperatures, ratiometric (the model's parameter files, make params at commit a56ba4f) |
 | Supply current by block | OTA with its bias branch 1.13 uA (loop bench), comparator with its bias leg 0.82 uA (comp bench), typical, 27 C, 2026-12-23; the rest of the 5.63 uA of the power row is the mirror with the master and charging current and the one-shot |
 
 ### Model and counter
