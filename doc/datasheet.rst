@@ -16,25 +16,21 @@ made it. The runs are identified by commit:
 
    * - Run
      - What was run
-   * - CI c0dcfd3
-     - .ci/run on a clean clone of main at commit c0dcfd3, alone on the
-       machine, with an empty HOME: ``signoff run`` of signoff/tsens.toml and
-       signoff/igen.toml, whole, 2026-12-24
-   * - CI 4ddd647
-     - .ci/run on a clean clone of main at commit 4ddd647, with an empty
-       HOME, 2026-12-24, beside the last temperature run of mismatch 101
-       for its first 24 minutes. It took 60 minutes of wall time and
-       358 minutes of CPU and ended in SIGNOFF PASS for signoff/tsens.toml
-       and signoff/igen.toml. Every analog figure of CI c0dcfd3 came out
-       the same, and the model, the counter and its flow ran with them
-   * - mismatch 101
-     - ``make mismatch`` (seed 101, 10 samples a run), outside CI: the
-       trims at slow_cold and fast_hot at commit 986cbd9, the temperature
-       runs at typical at commit 5d88dbe, whose circuits are those of
-       CI c0dcfd3
+   * - CI da66784
+     - .ci/run on a clean clone of main at commit da66784, with an empty
+       HOME: ``signoff run`` of signoff/tsens.toml and signoff/igen.toml,
+       whole, and the extras, 2026-12-25; SIGNOFF PASS on both, 37.0
+       minutes of wall time and 238 of CPU, its first 13 minutes beside
+       the end of mismatch cfe3736. Alone on the machine, the .ci/run of
+       commit cfe3736, with the model's earlier ramp bench, took 36.5
+       minutes and 250 of CPU
+   * - mismatch cfe3736
+     - ``make mismatch`` (seed 101, 10 samples a corner) at commit cfe3736,
+       whose circuits are those of CI da66784, outside CI, 2026-12-25
    * - schematic d434ba2
      - ``signoff sim signoff/tsens.toml BENCH --schematic`` at the three
-       corners, igen from its schematic, commit d434ba2
+       corners, igen from its schematic, commit d434ba2, on earlier
+       circuits (design failures 2.14, 3.6 and 4.8 give the changes since)
 
 
 1 Design
@@ -62,10 +58,10 @@ ratiometric in the same way (ratiometric referencing). Temperature enters
 through R alone. What does not cancel is the comparator's delay and
 recovery, the logic delays and the offsets of the OTA and the comparator.
 
-The V_REF rejection was measured with the reference bench at typical,
-27 °C, nominal code (CI 4ddd647, extras): f is 199.63, 199.76 and
-199.87 kHz at V_REF of 0.38, 0.40 and 0.42 V, a change of 0.121 % for ±5 %
-of V_REF, or about 0.4 °C at the converter's slope.
+The V_REF rejection was measured with the rejection bench at typical,
+27 °C, nominal code (CI da66784, extras): f is 199.75, 199.91 and
+200.06 kHz at V_REF of 0.38, 0.40 and 0.42 V, a change of 0.157 % for ±5 %
+of V_REF, or about 0.5 °C at the converter's slope.
 
 1.2 Blocks
 ~~~~~~~~~~
@@ -100,13 +96,13 @@ typical, 27 °C.
      - 20 ms counter on the tag clock, standard cells (section 7)
      - not simulated for power
 
-The supply current in total is 6.05 µA (7.26 µW at 1.2 V, the power
-row, power bench, signoff sim at typical, 2026-12-25). The OTA's current is from the loop bench at commit f462d7a,
+The supply current in total is 6.01 µA (7.21 µW at 1.2 V, the power
+row, CI da66784). The OTA's current is from the loop bench at commit f462d7a,
 before the loop bench moved onto the drawn igen, the charging current from
-the model bench (CI 4ddd647), the comparator's from the comp bench in the
+the model bench (CI da66784), the comparator's from the comp bench in the
 loop at typical, -40 and 100 °C, and the one-shot's detector from the
-detector bench at 27 °C, all on the circuits of this datasheet except the
-charging current, which is of the 9.14 pF ramp.
+detector bench at 27 °C (2026-12-24, on the comparator and detector of
+this datasheet).
 
 
 2 Pins
@@ -131,13 +127,13 @@ The macro's pins are listed below. Digital pins are CMOS levels of VDD.
      - input
      - 0.4 V reference, driven through the reference's 20 kΩ output
        impedance. Below the reference detector's threshold, 3/13 of VDD,
-       the converter is held in reset and FOUT low: 249, 277 and 303 mV at
+       the converter is held in reset and FOUT low: 249, 277 and 304 mV at
        slow_cold (1.08 V), typical (1.2 V) and fast_hot (1.32 V), the same
-       within 1 mV at -40 and 100 °C (detector bench, signoff sim at each corner, 2026-12-24), and 245 to
-       253 mV at slow_cold and 298 to 307 mV at fast_hot over 10 mismatch
-       samples at both ends of the range (sigma 2.3 to 2.5 mV; make
-       mismatch, seed 101, commit 6c259ff). The temperature error holds for a
-       V_REF of 0.36 to 0.42 V held from the trim to the reading (section 3)
+       within 1 mV at -40 and 100 °C (reference_threshold, CI da66784), and
+       245 to 252 mV at slow_cold and 298 to 306 mV at fast_hot over 10
+       mismatch samples at both ends of the range, sigma 2.3 to 2.5 mV
+       (mismatch cfe3736). The temperature error holds for a V_REF of 0.36
+       to 0.42 V held from the trim to the reading (section 3)
    * - EN
      - input
      - high runs the converter; low powers every block down, holds the
@@ -149,7 +145,7 @@ The macro's pins are listed below. Digital pins are CMOS levels of VDD.
      - output
      - one pulse a period, 95 to 230 ns wide over the three corners and
        -40 to 100 °C (the one-shot's pulse in the model's parameter files,
-       make params at commit a56ba4f),
+       make params of 2026-12-25),
        drives 50 fF
 
 The counter's pins are listed in section 7.
@@ -175,9 +171,10 @@ The converter is specified under the conditions below.
      -
    * - V_REF
      - 0.4 V, 0.36 to 0.42 V
-     - ±5 % moves f by 0.121 % (section 1.1); at 0.36 V, 10 % low, f is
-       within 0.18 % of f at 0.4 V at every corner at -40 and
-       100 °C (reference bench, signoff sim at slow_cold and fast_hot, 2026-12-24, -0.179 % at worst at slow_cold, -40 °C; at typical -0.128 % on windows of eight periods), so a trim and a reading at the same
+     - ±5 % moves f by 0.157 % (section 1.1); at 0.36 V, 10 % low, f is
+       within 0.18 % of f at 0.4 V at every corner at -40 and 100 °C
+       (reference_low_frequency, CI da66784: -0.172 % at worst, typical,
+       -40 °C), so a trim and a reading at the same
        V_REF in that range meet the temperature error; 0.2 V and 0 V stop
        the converter (FOUT low, RST high) at every corner
    * - CLK of tcount
@@ -213,70 +210,70 @@ one-point trim at 27 °C, at 1.2 V.
      - Run
    * - Temperature error, -40 to 100 °C
      - ±2.5 °C
-     - 0.347 °C (fast_hot, -40 °C)
-     - 0.025 °C
+     - 0.284 °C (slow_cold)
+     - 0.022 °C
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Temperature error over mismatch, -40 to 100 °C
      - ±2.5 °C
-     - 0.516 °C (sample 4, -40 °C); 0.101 to 0.516 over 10 samples
-     - 10 samples
+     - 0.552 °C (slow_cold, 100 °C); mean plus three sigma 0.69, 0.96 and 0.93 °C at typical, slow_cold and fast_hot
+     - 10 samples a corner
      - extracted
-     - mismatch 101
+     - mismatch cfe3736
    * - Frequency at 27 °C after trim
      - 199.4 to 200.6 kHz
-     - 199.742 kHz (slow_cold, code 118)
-     - 199.757 kHz (code 58)
+     - 200.265 kHz (slow_cold, code 118)
+     - 199.915 kHz (code 58)
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Frequency at 27 °C after trim, mismatch
      - 199.4 to 200.6 kHz
-     - 200.379 kHz (typical, sample 13); 199.67 to 200.38 over 20 samples
+     - 199.608 kHz (typical, sample 6); 199.61 to 200.26 over 20 samples
      -
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Frequency change, 1.08 to 1.32 V, 27 °C
      - ≤ 0.4 %
-     - 0.136 % (slow_cold)
-     - 0.084 to 0.136 % over the corners
+     - 0.130 % (slow_cold)
+     - 0.082 to 0.130 % over the corners
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Supply power, enabled
      - ≤ 15 µW
      -
-     - 6.76 µW (1.2 V, 27 °C)
+     - 7.21 µW (1.2 V, 27 °C)
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Disabled supply current
      - ≤ 100 nA
-     - 62.96 nA (fast_hot, 1.32 V, 100 °C)
+     - 68.2 nA (fast_hot, 1.32 V, 100 °C, worst of codes 0, 58 and 127)
      -
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Quantization step, 20 ms
      - ≤ 0.2 °C
-     - 0.124 °C (slow_cold, at 100 °C)
-     - 0.124 °C (at 100 °C)
+     - 0.1252 °C (fast_hot, at 100 °C)
+     - 0.1251 °C (at 100 °C)
      - model
-     - CI 4ddd647
+     - CI da66784
    * - Model against transistors, 27 °C
      - within 1 %
-     - 0.059 % (typical)
-     - 0.059 %
+     - 0.0115 % (fast_hot)
+     - 0.0002 %
      - model, extracted
-     - CI 4ddd647
+     - CI da66784
    * - Temperature error, stretch
      - ±1.0 °C
-     - 0.347 °C (fast_hot, -40 °C)
-     - 0.025 °C
+     - 0.284 °C (slow_cold)
+     - 0.022 °C
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Supply power, stretch
      - ≤ 6 µW
-     - missed: 6.76 µW
-     - 6.76 µW
+     - missed: 7.21 µW
+     - 7.21 µW
      - extracted
-     - CI c0dcfd3
+     - CI da66784
 
 The rows that show the main function, stability and start-up, and the
 counter's rows, are listed below in the same way.
@@ -294,77 +291,77 @@ counter's rows, are listed below in the same way.
    * - Oscillation, typical, 27 °C, code 58
      - 194 to 206 kHz
      -
-     - 199.757 kHz
+     - 199.914 kHz
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Oscillation at every corner, -40 and 100 °C
      - 115 to 350 kHz
-     - 130.73 kHz (slow_cold, 100 °C); 130.7 to 321.7
+     - 131.20 kHz (slow_cold, 100 °C); 131.2 to 321.8
      -
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - OTA phase margin
      - ≥ 50°
      - 60.25° (fast_hot, 100 °C)
      -
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - V-to-I loop start-up
      - ≤ 100 µs
      - 58.0 µs (slow_cold, -40 °C)
      -
      - extracted
-     - CI c0dcfd3
+     - CI da66784
    * - Counter bench failures
      - 0
      - 0
      -
      - model, RTL
-     - CI 4ddd647
+     - CI da66784
    * - Counter outputs X or Z after reset
      - 0
      - 0
      -
      - RTL
-     - CI 4ddd647
+     - CI da66784
    * - Counter setup slack, slow and fast, 5 % derate
      - ≥ 0 ns
      - 414.62 ns
      -
      - routed
-     - CI 4ddd647
+     - CI da66784
    * - Counter hold slack, slow and fast, 5 % derate
      - ≥ 0 ns
      - 0.1166 ns
      -
      - routed
-     - CI 4ddd647
+     - CI da66784
    * - Counter detailed-route violations
      - 0
      - 0
      -
      - routed
-     - CI 4ddd647
+     - CI da66784
    * - Counter on the transistor converter, 192-cycle window
      - within 1 count
-     - +0.025 count
+     - +0.012 count
      -
      - RTL in ngspice, extracted
-     - CI 4ddd647
+     - CI da66784
 
 The untrimmed figures and the trim are reported without a limit. Over the
-corners at 27 °C the untrimmed frequency at code 58 is 160.34 kHz
-(slow_cold), 199.76 kHz (typical) and 255.69 kHz (fast_hot), and the trim
-picks codes 118, 58 and 6 with residuals of -0.129, -0.122 and +0.102 %
-(CI c0dcfd3). Over 20 mismatch samples at typical the untrimmed frequency
-spans 198.5 to 201.2 kHz. Codes 0 and 127 leave at least 3.16 % of range
+corners at 27 °C the untrimmed frequency at code 58 is 160.57 kHz
+(slow_cold), 199.915 kHz (typical) and 255.95 kHz (fast_hot), and the trim
+picks codes 118, 58 and 6 with residuals of +0.133, -0.043 and +0.075 %
+(CI da66784). Over 20 mismatch samples at typical the untrimmed frequency
+spans 199.16 to 201.33 kHz. Codes 0 and 127 leave at least 3.16 % of range
 beyond the trimmed frequency at every corner (trim_spare, slow_cold), and
-the largest code step is 0.551 % (trim_step, fast_hot). The drawn igen has
+the largest code step is 0.554 % (trim_step, fast_hot). The drawn igen has
 a bounding box of 534,894 µm².
 
 The datasheet's curves of frequency and error against temperature at the
-three corners are drawn from CI c0dcfd3, and the mismatch curves from
-mismatch 101 (``make results`` and ``make figures``).
+three corners are drawn from CI da66784, and the mismatch curves from
+mismatch cfe3736 (``make results`` and ``make figures``).
 
 .. image:: figures/frequency_corners.png
 .. image:: figures/error_corners.png
@@ -414,15 +411,15 @@ A count is turned into temperature by ``python -m tsens.counts read FILE
 the count to N is looked up on the master curve, the frequency ratio
 against temperature of the typical sweep on the extracted core normalised
 at 27 °C. A count is refused with an error when it is 0, when OVERFLOW is
-set, when its ratio to N lies outside the master curve (0.7726 to 1.2465),
+set, when its ratio to N lies outside the master curve (0.7740 to 1.2436),
 or when it lies outside 2,934 to 5,539, the counts of the slowest corner at
 100 °C and the fastest at -40 °C with 10 % to spare (CI c0dcfd3). The ratio check refuses
-first for stored readings near 4,000, so a count below about 3,209 or above
-about 5,178 is refused as off the master curve.
+first for stored readings near 4,000, so a count below about 3,216 or above
+about 5,168 is refused as off the master curve.
 
 One count at the trimmed frequency is 0.025 % of f. The quantization step,
-the temperature of one count through the master curve, is 0.124 °C at worst,
-at 100 °C, where f is lowest (model, quant bench at the three corners, CI 4ddd647).
+the temperature of one count through the master curve, is 0.125 °C at worst,
+at 100 °C, where f is lowest (model, quant bench at the three corners, CI da66784).
 
 
 7 Counter
@@ -529,17 +526,17 @@ figures are below.
      - Value
      - Run
    * - logic bench failures, and windows checked
-     - 0, 24
-     - CI 4ddd647
+     - 0, 25
+     - CI da66784
    * - output bits X or Z after reset, and CLK edges checked
      - 0, 247
-     - CI 4ddd647
+     - CI da66784
    * - counts at 27 °C, code 58: typical, slow_cold, fast_hot
-     - 3998, 3206, 5119
-     - CI 4ddd647
+     - 3998, 3211, 5122
+     - CI da66784
    * - mixed-signal count against f × window
-     - 20 against 19.975 (+0.025)
-     - CI 4ddd647
+     - 20 against 19.988 (+0.012)
+     - CI da66784
 
 7.4 Implementation
 ~~~~~~~~~~~~~~~~~~
@@ -559,19 +556,19 @@ below.
      - Run
    * - worst setup slack
      - 414.62 ns
-     - CI 4ddd647
+     - CI da66784
    * - worst hold slack
      - 0.1166 ns
-     - CI 4ddd647
+     - CI da66784
    * - detailed-route violations
      - 0
-     - CI 4ddd647
+     - CI da66784
    * - standard cells
      - 353
-     - CI 4ddd647
+     - CI da66784
    * - die area, µm²
      - 24,361
-     - CI 4ddd647
+     - CI da66784
 
 .. image:: figures/tcount_routed.png
 
@@ -603,19 +600,21 @@ model's frequency at code 58 with a transistor run at the same corner.
      - f_transistor at 27 °C
      - Error at -40, 27, 100 °C
    * - typical
-     - 199.88 kHz
-     - 199.76 kHz
-     - 0.017, 0.059, 0.081 %
+     - 199.914 kHz
+     - 199.915 kHz
+     - 0.026, 0.0002, 0.007 %
    * - slow_cold
-     - 160.30 kHz
-     - 160.24 kHz
-     - 0.062, 0.037, 0.069 %
+     - 160.504 kHz
+     - 160.491 kHz
+     - 0.031, 0.008, 0.0004 %
    * - fast_hot
-     - 255.96 kHz
-     - 255.82 kHz
-     - 0.029, 0.055, 0.002 %
+     - 256.10 kHz
+     - 256.07 kHz
+     - 0.025, 0.012, 0.016 %
 
-The figures are from the model bench in CI 4ddd647.
+The figures are from the model bench in CI da66784. The ramp's parameters
+are taken on the second ramp after the one-shot's own reset, as every ramp
+of the running converter starts (design failures 6.5).
 
 
 9 Noise
@@ -636,18 +635,18 @@ comparator stages are left out. The figures are below.
    * - Figure
      - Value
    * - comparator noise at its input
-     - 1015 µV rms
+     - 548 µV rms
    * - V_A noise
      - 963 µV rms
    * - period jitter, comparator and V_A
-     - 12.18 and 12.04 ns rms
+     - 6.58 and 12.03 ns rms
    * - period jitter, total
-     - 17.1 ns rms
+     - 13.7 ns rms
    * - count sigma over 20 ms
-     - 0.217 count
+     - 0.173 count
 
-The figures are from the noise bench at typical in CI 4ddd647 (extras). A
-count sigma of 0.22 is about 0.02 °C at 27 °C.
+The figures are from the noise bench at typical in CI da66784 (extras). A
+count sigma of 0.17 is about 0.014 °C at 27 °C.
 
 
 10 Layout
@@ -658,8 +657,8 @@ igen is drawn by layout/igen.py from the kit's device cells. The mirror's
 rows of each group alternating about the centre, the OTA's input pair and
 loads are interdigitated, and rsil is 80 serial segments. The bounding box
 is 624.8 by 856.1 µm. DRC in the kit's KLayout deck shows no violation
-(antenna and density rules not run), and LVS matches 171 devices and
-16 ports (CI c0dcfd3, signoff/igen.toml, SIGNOFF PASS).
+(antenna and density rules not run), and LVS matches 92 devices and
+16 ports (CI da66784, signoff/igen.toml, SIGNOFF PASS).
 
 .. image:: figures/igen_layout.png
 
@@ -672,12 +671,15 @@ The following are not verified, or only in part:
 * Only igen is drawn. ramp, comp and oneshot are simulated from their
   schematics with estimated wire loads, and the macro's top level is not
   drawn.
-* The temperature error over mismatch on the extracted core was run at
-  typical only (mismatch 101), and the trim over mismatch at slow_cold and
-  fast_hot, since a temperature run takes about 1,100 s of CPU a sample.
+* The temperature error over mismatch on the extracted core was run on
+  10 samples a corner at typical, slow_cold and fast_hot (mismatch
+  cfe3736), outside CI, since a temperature run takes some 900 s of CPU a
+  sample. Ten samples give a corner's mean to about a third of its sigma
+  (one standard error) and its sigma to about a quarter of itself, so the
+  mean plus three sigma is an estimate of that precision.
 * The noise figures are the estimate of section 9, not a simulation of the
   converter's jitter.
-* The stretch row of power is missed: 6.76 µW against 6 µW. Three attempts
+* The stretch row of power is missed: 7.21 µW against 6 µW. Three attempts
   at a lower OTA current each cost phase margin or settling at slow_cold
   (design failures 1.11).
 * The one-shot latches on a runt of the comparator's output in the loop,

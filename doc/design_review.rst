@@ -374,8 +374,8 @@ The macro as built, with every row met and signed off, was read again as a
 tag designer would place it. Two of its findings were taken here: B6, the
 temperature error over mismatch at the corners, and B2, the reference
 detector. The rest (the current generator's area, its trim steps at the
-carries, the blocks still drawn only as schematics) are open and listed in
-signoff/pending.
+carries, the blocks still drawn only as schematics) are open; the undrawn
+blocks and the macro are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -408,14 +408,18 @@ signoff/pending.
        corner (compdrift bench, seed 101) the sigma of the delay's change
        from -40 to 100 °C, offset included, fell from 5.4, 12.3 and 8.8 ns
        to 2.6, 2.3 and 2.7 ns at typical, slow_cold and fast_hot. The
-       ramp was re-centred to 8.92 pF for the longer delay and the master
-       curve refitted.
+       comparator's longer delay and the one-shot's pulse, which the trim
+       does not scale, then narrowed the trim's range below 3 % (design
+       failures 4.8): the one-shot's capacitor went from 79 to 40 fF and
+       the ramp was re-centred to 9.10 pF, and the master curve refitted.
      - make mismatch on the final circuits (seed 101, 10 samples a corner,
-       commit 6c259ff, 2026-12-24/25): worst |error| 0.47, 0.64 and
-       0.52 °C and mean plus three sigma 0.73, 1.11 and 0.92 °C at typical,
-       slow_cold and fast_hot, all at 100 °C; the comparator's part 0.05
-       to 0.16 °C, beside the charge's 0.12 to 0.15 °C and the OTA's 0.10
-       to 0.12 °C at 100 °C. The 1.0 °C aim is missed at slow_cold only.
+       commit cfe3736, 2026-12-25): worst |error| 0.44, 0.55 and 0.51 °C
+       and mean plus three sigma 0.69, 0.96 and 0.93 °C at typical,
+       slow_cold and fast_hot, all at 100 °C, within the 1.0 °C aim; the
+       comparator's part 0.14 to 0.16 °C at 100 °C, beside the charge's
+       0.09 to 0.12 °C and the OTA's 0.10 to 0.12 °C. (The same run at
+       commit 6c259ff, before the pulse was shortened, gave 0.73, 1.11 and
+       0.92 °C.)
    * - B2
      - The reference detector's threshold was one V_GS: 287 mV at
        slow_cold, -40 °C to 129 mV at fast_hot, 100 °C (detector bench on
@@ -430,10 +434,12 @@ signoff/pending.
        frequency at 0.36 V; the detector bench's threshold is a project
        row, and make mismatch runs it over samples. The readout refuses a
        count below its valid range as a stopped converter's.
-     - detector bench at every corner, -40 and 100 °C: 249, 277 and 303 mV
-       at slow_cold, typical and fast_hot, within 1 mV over temperature;
-       over 10 samples (make mismatch) 245 to 253 mV at slow_cold and 298
-       to 307 mV at fast_hot. Reference bench at every corner, -40 and
-       100 °C: FOUT under 1 uV and RST at VDD with V_REF at 0 and 0.2 V;
-       the frequency at 0.36 V within 0.18 % of that at 0.4 V (signoff sim at slow_cold and fast_hot, 2026-12-24; typical -0.128 % on windows of eight periods).
+     - reference_threshold in the .ci/run of commit da66784: 249.3, 277 and
+       303.8 mV at slow_cold, typical and fast_hot, within 1 mV over
+       temperature; over 10 samples (make mismatch at commit cfe3736)
+       245 to 252 mV at slow_cold and 298 to 306 mV at fast_hot, sigma
+       2.3 to 2.5 mV. The reference rows in the same .ci/run, every corner
+       at -40 and 100 °C: FOUT at most 0.84 uV and RST at VDD with V_REF at
+       0 and 0.2 V; the frequency at 0.36 V within 0.172 % of that at
+       0.4 V.
        tests/test_counts.py, a count file whose converter stopped part way.

@@ -35,62 +35,64 @@ delays are not ratiometric.
 
 Every figure is from transistors, with igen simulated from its extracted
 layout and ramp, comp and oneshot from their schematics with estimated
-wire loads, unless the row says model or RTL. A .ci/run of the final
-circuits (commit 4cb39c3, on a clean clone with an empty HOME) was started
-on 2026-12-25 and had not ended when this section was written, so the
-table below is still that of the earlier circuits (the .ci/run at commits
-c0dcfd3 and 4ddd647), before the comparator was resized, the reference
-detector redrawn and the ramp re-centred; its figures are not those of
-the circuits in blocks/. Of the final circuits, the benches run one at a
-time give: power 7.26 µW at typical (power bench, 2026-12-25), disabled
-current 68.2 nA at fast_hot, code 0 (disabled bench, codes 0, 58 and 127),
-comp_edge 0.5 ns and reset_empty 1.05 mV at worst (comp bench at each
-corner), the reference rows met at slow_cold and fast_hot, and the
-detector's threshold 249 to 303 mV (detector bench), all 2026-12-24;
-trim_spare missed, 2.80 % at slow_cold and 2.99 % at fast_hot against 3 %
-(trim bench of that .ci/run, read from its run folders; listed in
-signoff/pending, design failures 4.8); the nominal temperature error
-0.028, 0.353 and 0.211 °C at typical,
-slow_cold and fast_hot (the nominal runs of make mismatch, commit 6c259ff).
+wire loads, unless the row says model or RTL.
 
-| Row | Limit | Schematic: worst (where) | Extracted core: worst (where), range | Status |
-|---|---|---|---|---|
-| temperature_error | ≤ 2.5 °C | 0.331 °C (fast_hot) | 0.347 °C (fast_hot, at −40 °C), 0.025 (typical) to 0.347; run at c0dcfd3 | met |
-| frequency_trimmed | 199.4 to 200.6 kHz | 199.68 kHz (slow_cold); codes 2, 53, 111 | 199.7 kHz (slow_cold 27), 199.7 to 200.2 | met |
-| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 200.41 kHz (typical, sample 9), 199.60 to 200.41 | 200.4 kHz (typical 27 sample 13), 199.7 to 200.4 | met |
-| supply_change | ≤ 0.4 % | 0.142 % (slow_cold) | 0.1361 % (slow_cold 27), 0.08383 to 0.1361 | met |
-| power | ≤ 15 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | met |
-| disabled_current | ≤ 100 nA | 62.3 nA (fast_hot, 1.32 V, 100 °C) | 62.96 nA (fast_hot 100 1.32) | met |
-| oscillation_typical | 194 to 206 kHz | 204.41 kHz (typical, 27 °C) | 199.8 kHz (typical 27) | met |
-| oscillation_corners | 115 to 350 kHz | 133.52 kHz (slow_cold, 100 °C) | 130.7 kHz (slow_cold 100), 130.7 to 321.6 | met |
-| loop_phase_margin | ≥ 50° | 64.1° (fast_hot, 100 °C) | 60.25° (fast_hot 100), 60.25 to 98.92 | met |
-| loop_startup | ≤ 100 µs | 51.4 µs (slow_cold, −40 °C) | 58 µs (slow_cold -40), 22.21 to 58 | met |
-| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | 99.93 mV (slow_cold -40), 99.93 to 799.4 | met |
-| loop_settled_fine (project row) | ≤ 80 µs | 71.4 µs (slow_cold, −40 °C) | 78.06 µs (slow_cold -40), 32.27 to 78.06 | met |
-| trim_spare (project row) | ≥ 3 % | 1.20 % (fast_hot), missed: the ramp is centred for the extracted core | 3.158 % (slow_cold 27), 3.158 to 30.67 | met |
-| trim_step (project row) | ≤ 0.58 % | 0.564 % (fast_hot) | 0.5512 % (fast_hot 27), 0.2737 to 0.5512 | met |
-| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | 0.6 ns (slow_cold 100), 0.2 to 0.6 | met |
-| reset_empty (project row) | ≤ 5 mV | 0.94 mV (slow_cold, −40 °C) | 0.9243 mV (slow_cold -40), 0.5705 to 0.9243 | met |
-| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00027 % (slow_cold, −40 °C) | 0.0001817 % (slow_cold -40), -0.0001761 to 0.0001817 | met |
-| temperature_error_stretch | ≤ 1.0 °C | 0.331 °C (fast_hot) | 0.347 °C (fast_hot); run at c0dcfd3 | met |
-| power_stretch | ≤ 6 µW | 6.76 µW (typical) | 6.76 µW (typical 27 1.2) | missed, pending |
-| igen_startup (signoff/igen.toml) | ≤ 100 µs | 51.4 µs (loop_startup, same deck) | 58.0 µs (slow_cold −40), 22.2 to 58.0 | met |
-| untrimmed_frequency | reported | 204.41 kHz (typical), 163.77 to 262.26 | 199.8 kHz (typical 27), 160.3 to 255.7 | measured |
-| untrimmed_frequency_mismatch | reported | 203.83 to 205.89, 20 samples | 200.7 kHz (typical 27 sample 1), 198.5 to 201.2 | measured |
-| trim_residual | reported | −0.160 to 0.116 % | -0.1215 % (typical 27), -0.1288 to 0.1022 | measured |
-| core_area, igen_area | reported | | 5.349e+05 µm² (the bounding box of igen) | measured |
-| quantization_step (model) | ≤ 0.2 °C | | 0.124 °C (slow_cold, at 100 °C); CI at 4ddd647 | met |
-| model_agreement (model against transistors, 27 °C) | ≤ 1 % | | 0.059 % (typical); CI at 4ddd647 | met |
-| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | | 0 and 0; CI at 4ddd647 | met |
-| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | | 414.62 ns and 0.1166 ns; CI at 4ddd647 | met |
-| counter_route_violations | 0 | | 0; CI at 4ddd647 | met |
-| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | | +0.025 count; CI at 4ddd647 | met |
+- Worst (where): `.ci/run` of commit da66784 on a clean clone, with an
+  empty HOME: SIGNOFF PASS on signoff/tsens.toml and signoff/igen.toml,
+  37.0 minutes of wall time and 238 minutes of CPU, its first 13 minutes
+  beside the end of make mismatch. Alone on the machine, the .ci/run of
+  commit cfe3736 (the same circuits, the model's earlier ramp bench) took
+  36.5 minutes and 250 minutes of CPU, and gave the same figures except
+  those of the model (model_agreement, quantization_step) and the logic
+  bench's counts.
+- Mismatch at the corners: `make mismatch` at commit cfe3736 (seed 101),
+  below the table.
 
-The power_stretch row is missed and listed in signoff/pending.
-The extra benches, which carry no row (`make extras`: VCAP leakage, V_REF
-rejection, the mirror over mismatch and noise), are quoted in the
-datasheet from the earlier runs that it names, on the earlier comparator
-and ramp.
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| temperature_error | ≤ 2.5 °C | 0.284 °C (slow_cold); 0.022 (typical) to 0.284 | met |
+| frequency_trimmed | 199.4 to 200.6 kHz | 200.265 kHz (slow_cold, code 118); 199.91 to 200.27 | met |
+| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.608 kHz (typical, sample 6); 199.61 to 200.26 over 20 samples | met |
+| supply_change | ≤ 0.4 % | 0.1295 % (slow_cold); 0.082 to 0.130 | met |
+| power | ≤ 15 µW | 7.21 µW (typical, 1.2 V, 27 °C) | met |
+| disabled_current | ≤ 100 nA | 68.2 nA (fast_hot, 1.32 V, 100 °C, worst of codes 0, 58 and 127) | met |
+| oscillation_typical | 194 to 206 kHz | 199.91 kHz (typical, 27 °C) | met |
+| oscillation_corners | 115 to 350 kHz | 131.2 kHz (slow_cold, 100 °C); 131.2 to 321.8 | met |
+| loop_phase_margin | ≥ 50° | 60.25° (fast_hot, 100 °C); 60.25 to 98.92 | met |
+| loop_startup, igen_startup | ≤ 100 µs | 58.0 µs (slow_cold, −40 °C); 22.2 to 58.0 | met |
+| quantization_step (model) | ≤ 0.2 °C | 0.125 °C (fast_hot, at 100 °C); 0.1251 to 0.1252 | met |
+| model_agreement (model against transistors, 27 °C) | ≤ 1 % | 0.0115 % (fast_hot); 0.0002 (typical) to 0.0115 | met |
+| counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | 0 and 0 | met |
+| counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | 414.62 ns and 0.1166 ns | met |
+| counter_route_violations | 0 | 0 | met |
+| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | +0.012 count | met |
+| reference_missing_fout, reference_sag_fout (project rows: V_REF 0 and 0.2 V) | ≤ 100 mV | 0.00084 mV (fast_hot, 100 °C) | met |
+| reference_missing_rst, reference_sag_rst (project rows) | ≥ 970 mV | 1080 mV (slow_cold, at its 1.08 V supply) | met |
+| reference_low_frequency (project row: V_REF 0.36 V against 0.4 V) | ±0.3 % | −0.172 % (typical, −40 °C); −0.172 to −0.135 | met |
+| reference_threshold (project row: detector threshold) | 220 to 340 mV | 249.25 mV (slow_cold, −40 °C); 249.3 to 303.8 | met |
+| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | met |
+| loop_settled_fine (project row) | ≤ 80 µs | 78.06 µs (slow_cold, −40 °C); 32.3 to 78.1 | met |
+| trim_spare (project row) | ≥ 3 % | 3.158 % (slow_cold, code 118); 3.59 % at fast_hot (code 6) | met |
+| trim_step (project row) | ≤ 0.58 % | 0.554 % (fast_hot); 0.335 to 0.554 | met |
+| comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | met |
+| reset_empty (project row) | ≤ 5 mV | 1.08 mV (slow_cold, −40 °C) | met |
+| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | 0.00016 % (fast_hot, −40 °C) | met |
+| temperature_error_stretch | ≤ 1.0 °C | 0.284 °C (slow_cold) | met |
+| power_stretch | ≤ 6 µW | 7.21 µW (typical) | missed, pending |
+| untrimmed_frequency | reported | 199.915 kHz (typical, 27 °C); 160.57 to 255.95 over the corners | measured |
+| untrimmed_frequency_mismatch | reported | 199.16 to 201.33 kHz over 20 samples | measured |
+| trim_code, trim_residual | reported | codes 118, 58 and 6 (slow_cold, typical, fast_hot); −0.043 to +0.133 % | measured |
+| core_area, igen_area | reported | 534,894 µm² (the bounding box of igen) | measured |
+
+The power_stretch row is missed and listed in signoff/pending, with the
+undrawn ramp, comparator, one-shot and macro. The planted faults (the
+Miller resistor, a timing capacitor, a counter window one cycle short,
+and a gate contact in igen's layout) are each caught by their row or check.
+The extras, which carry no row (`make extras`), ran in the same .ci/run:
+V_REF ±5 % moves f by 0.157 % at typical (rejection), the comparator and
+V_A noise give a period jitter of 13.7 ns and a count sigma of 0.17
+(noise), and the datasheet quotes them with the mirror over mismatch and
+the VCAP leakage.
 
 ### Drawn current generator
 
@@ -98,12 +100,12 @@ igen, the OTA with its bias, the pass device, rsil and the trimmed mirror,
 is drawn by layout/igen.py from the kit's device cells, and every converter
 row runs on its extracted netlist. The figures below are from
 `make extracted` and `signoff run signoff/igen.toml` in the CI run at commit
-c0dcfd3 (SIGNOFF PASS).
+c0dcfd3 (SIGNOFF PASS); igen's layout and circuit have not changed since.
 
 | Item | Value |
 |---|---|
 | Bounding box | 624.8 × 856.1 µm, 534,894 µm² (rows igen_area and core_area, reported) |
-| Drawn devices | 2,246 MOS fingers, 80 rsil segments, 5 rhigh, 2 cap_cmim; LVS matches 171 devices and 16 ports |
+| Drawn devices | 2,246 MOS fingers, 80 rsil segments, 5 rhigh, 2 cap_cmim; LVS matches 92 devices and 16 ports (the .ci/run of commit da66784) |
 | Mirror array | 986 units of 0.4u/30u in 62 rows of 16 between dummy fingers, with a dummy row above and below; the rows of each group alternate about the centre, and the remainders share three mixed rows in the middle |
 | Cascodes | 970 fingers of 0.4u/2u; each binary leg's cascode beside its steering switches and inverter |
 | OTA | input pair and loads interdigitated finger by finger (ABBA) |
@@ -117,54 +119,42 @@ same run was stopped unfinished after 526 s. Wider unit fingers were not taken,
 because the 0.4 um unit carries 29 % more current per width than a
 6.4 um finger, a ratio that moves with every corner (design
 failures 5.1 and 5.2). The ramp was re-centred from 9.36 to 9.14 pF for
-the drawn wiring on IOUT and IBO (design failures 5.3), and the master
-curve was refitted to the typical sweep on the extracted core.
+the drawn wiring on IOUT and IBO (design failures 5.3), and later to
+9.10 pF for the resized comparator and the shorter one-shot pulse (design
+failures 4.6 and 4.8); the master curve is fitted to the typical sweep on
+the extracted core.
 
 ### Mismatch at the corners
 
-`make mismatch` (seed 101, 10 samples a corner, the extracted core) was run
-twice on 2026-12-24: on the circuits of commit 9f4d6b4, before the
-comparator was resized and the reference detector redrawn, and on the
-final circuits, at commit 6c259ff (the circuits and master curve in
-blocks/ and tsens/; commits since then changed benches and text only). The error is the reading
-after the one-point trim at 27 °C against the master curve, at each of
-−40, −20, 0, 50, 75 and 100 °C; the worst |error| and mean plus three
-sigma (|mean| + 3σ) are the largest over those temperatures.
+`make mismatch` (seed 101, 10 samples a corner, the extracted core) at
+commit cfe3736, the final circuits, against the same run at commit
+9f4d6b4, before the comparator was resized, the detector redrawn and the
+one-shot's pulse shortened. The error is the reading after the one-point
+trim at 27 °C against the master curve at −40, −20, 0, 50, 75 and 100 °C;
+each figure is the largest over those temperatures.
 
-| Corner | Worst \|error\|, before → after | Mean + 3σ, before → after | Largest σ, before → after | Trimmed codes, after |
+| Corner | Worst \|error\|, before → after | \|mean\| + 3σ, before → after | Largest σ, before → after | Trimmed codes, after |
 |---|---|---|---|---|
-| typical | 0.52 °C (−40 °C) → 0.47 °C (100 °C) | 1.13 °C (−40 °C) → 0.73 °C (100 °C) | 0.36 → 0.24 °C | 57 to 59 |
-| slow_cold | 1.36 °C (−40 °C) → 0.64 °C (100 °C) | 2.61 °C (−40 °C) → 1.11 °C (100 °C) | 0.84 → 0.25 °C | 118 to 120 |
-| fast_hot | 1.11 °C (100 °C) → 0.52 °C (100 °C) | 1.74 °C (100 °C) → 0.92 °C (100 °C) | 0.52 → 0.24 °C | 5 to 6 |
+| typical | 0.52 → 0.44 °C (100 °C) | 1.13 → 0.69 °C (100 °C) | 0.36 → 0.23 °C | 57 to 59 |
+| slow_cold | 1.36 → 0.55 °C (100 °C) | 2.61 → 0.96 °C (100 °C) | 0.84 → 0.23 °C | 116 to 119 |
+| fast_hot | 1.11 → 0.51 °C (100 °C) | 1.74 → 0.93 °C (100 °C) | 0.52 → 0.24 °C | 5 to 7 |
 
-All 60 samples oscillated, trimmed into range and read every temperature.
-After the change the mean error at 100 °C is +0.001, +0.347 and
-+0.209 °C at typical, slow_cold and fast_hot, with a sigma of 0.245, 0.255
-and 0.237 °C; every corner is within the 2.5 °C of the specification at
-three sigma, and within the 1.0 °C aim at typical and fast_hot but not at
-slow_cold, 100 °C (1.11 °C). The figures are those of tsens.results'
-statistics and split (statistics_rows and parts_rows) over the two runs'
-logs; `make results` writes them as doc/results/tempco_statistics.csv and
-tempco_parts.csv once a whole signoff run of the same circuits is beside
-them, which was not yet done.
-
-Each period of each sample was split into its parts (tsens.results): the OTA's offset (V_A against V_REF),
-the charge (capacitor, rsil, the mirror's ratio and the leakage on VCAP,
-which the split does not separate), the comparator (its offset and delay)
-and the reset (the one-shot's pulse and the logic). The comparator's part
-was the largest before, with a sigma of 0.81 °C at slow_cold, −40 °C;
-after the change it is 0.05 to 0.06 °C at −40 °C and 0.14 to 0.16 °C at
-100 °C, beside the charge's 0.12 to 0.15 °C and the OTA's 0.10 to 0.12 °C
-at 100 °C, which are now of the same size; the reset's is 0.01 to
-0.03 °C. Design failures 2.14 gives the cause and the attempts.
-The comparator alone (compdrift bench, the same seed) shows the cut: the
-sigma of its delay's change from −40 to 100 °C, its offset included, is
-2.6, 2.3 and 2.7 ns at typical, slow_cold and fast_hot, against 5.4,
-12.3 and 8.8 ns before. The reference detector's threshold over 10
-samples is 245 to 253 mV at slow_cold and 298 to 307 mV at fast_hot at
-both ends of the range (detector bench, sigma 2.3 to 2.5 mV), against
-129 mV and a sample with no threshold above 0.1 V at fast_hot, 100 °C
-before.
+All 30 samples oscillated, trimmed into range and read every temperature;
+the mean plus three sigma is within the 1.0 °C aim at every corner, at
+0.96 °C at slow_cold, 100 °C, where the mean is +0.27 °C. The split of
+each period (tsens.results: the OTA's offset, the charge, the comparator
+and the reset) gives at 100 °C, where the error is largest, a sigma of
+0.14 to 0.16 °C for the comparator (0.81 °C at slow_cold, −40 °C
+before), 0.09 to 0.12 °C for the charge, 0.10 to 0.12 °C for the OTA and
+0.01 to 0.02 °C for the reset. Over mismatch the trim leaves 2.80 to
+3.89 % of range at slow_cold and 2.99 to 4.19 % at fast_hot (trim_spare
+is judged at the nominal sample). The detector's threshold is 245 to
+252 mV at slow_cold and 298 to 306 mV at fast_hot at both ends of the
+range, sigma 2.3 to 2.5 mV, and the comparator's delay change from −40 to
+100 °C has a sigma of 2.6, 2.3 and 2.7 ns (compdrift bench), against
+12.3 ns at slow_cold before. doc/results/tempco_statistics.csv and
+tempco_parts.csv hold every corner and temperature (`make results`), and
+design failures 2.14, 4.8 and the design review's B6 give the causes.
 
 ### Crossings
 
@@ -183,8 +173,8 @@ The design values that the trim and the readout use are these.
 | Master | 576 units of 0.4u/30u at 3.5 nA |
 | Timing capacitor | 9.10 pF of cap_cmim, re-centred for the drawn wiring, the comparator's delay and the one-shot's 40 fF |
 | R | rsil 0.5u x 14.3 mm, 200 kohm, drawn as 80 serial segments |
-| Reset pulse | 151 ns at typical, 27 C, 95 to 230 ns over the corners and temperatures, ratiometric (the model's parameter files, make params at commit a56ba4f) |
-| Supply current by block | OTA with its bias branch 1.13 uA (loop bench), comparator with its bias leg 0.82 uA (comp bench), typical, 27 C, 2026-12-23; the rest of the 5.63 uA of the power row is the mirror with the master and charging current and the one-shot |
+| Reset pulse | 151 ns at typical, 27 C, 95 to 230 ns over the corners and temperatures, ratiometric (the model's parameter files, make params of 2026-12-25) |
+| Supply current by block | OTA with its bias branch 1.13 uA (loop bench at commit f462d7a), comparator with its bias leg 1.28 uA at -40 C and 0.84 uA at 100 C (comp bench, typical, 2026-12-24), reference detector about 0.28 uA (detector bench, typical, 27 C); the rest of the 6.01 uA of the power row (7.21 uW, the .ci/run of commit da66784) is the mirror with the master and charging current and the one-shot |
 
 ### Model and counter
 
@@ -192,19 +182,16 @@ The real-number model (model/tsens_model.sv) takes its parameters from
 block benches at each corner, and the counter tcount (rtl/tcount.sv) is
 checked around it in Icarus, in ngspice's d_cosim on the transistor
 converter, and through the kit's OpenROAD flow. Their figures are from the
-.ci/run at commit 4ddd647, and the datasheet gives them in full.
+.ci/run of commit da66784, and the datasheet gives them in full.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| model against transistors at 27 °C | 0.059 % | 0.037 % | 0.055 % |
-| quantization step, worst from −40 to 100 °C | 0.124 °C | 0.124 °C | 0.124 °C |
+| model against transistors at 27 °C | 0.0002 % | 0.0080 % | 0.0115 % |
+| quantization step, worst from −40 to 100 °C | 0.1251 °C | 0.1251 °C | 0.1252 °C |
 
 The flow places 353 standard cells on a die of 24,361 µm². The logic
-bench checks 24 windows with no failure, and the reset test finds no X or
-Z on the outputs at 247 CLK edges. The same .ci/run repeated every analog
-figure of the run at c0dcfd3 exactly, ended in SIGNOFF PASS for both
-configurations, and took 60 minutes of wall time and 358 minutes of CPU,
-its first 24 minutes beside the last of make mismatch's temperature runs.
+bench checks 25 windows with no failure, and the reset test finds no X or
+Z on the outputs at 247 CLK edges.
 
 ## Datasheet
 
