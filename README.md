@@ -135,9 +135,9 @@ each figure is the largest over those temperatures.
 
 | Corner | Worst \|error\|, before → after | \|mean\| + 3σ, before → after | Largest σ, before → after | Trimmed codes, after |
 |---|---|---|---|---|
-| typical | 0.52 → 0.44 °C (100 °C) | 1.13 → 0.69 °C (100 °C) | 0.36 → 0.23 °C | 57 to 59 |
-| slow_cold | 1.36 → 0.55 °C (100 °C) | 2.61 → 0.96 °C (100 °C) | 0.84 → 0.23 °C | 116 to 119 |
-| fast_hot | 1.11 → 0.51 °C (100 °C) | 1.74 → 0.93 °C (100 °C) | 0.52 → 0.24 °C | 5 to 7 |
+| typical | 0.52 °C (−40 °C) → 0.44 °C (100 °C) | 1.13 °C (−40 °C) → 0.69 °C (100 °C) | 0.36 → 0.23 °C | 57 to 59 |
+| slow_cold | 1.36 °C (−40 °C) → 0.55 °C (100 °C) | 2.61 °C (−40 °C) → 0.96 °C (100 °C) | 0.84 → 0.23 °C | 116 to 119 |
+| fast_hot | 1.11 °C (100 °C) → 0.51 °C (100 °C) | 1.74 °C (100 °C) → 0.93 °C (100 °C) | 0.52 → 0.24 °C | 5 to 7 |
 
 All 30 samples oscillated, trimmed into range and read every temperature;
 the mean plus three sigma is within the 1.0 °C aim at every corner, at
