@@ -50,9 +50,7 @@ def trimmed(corner, temp=TRIM_TEMP, vdd=TRIM_VDD, parts=False):
     """
     calls = []
     seen = {}
-    probes = spice.PROBES + spice.PART_PROBES if parts else spice.PROBES
-
-    with spice.Transient(corner, "trim", NOMINAL, temp=temp, vdd=vdd, probes=probes) as run:
+    with spice.Transient(corner, "trim", NOMINAL, temp=temp, vdd=vdd, parts=parts) as run:
         def measure(codes):
             calls.append(codes)
             if len(calls) == 1:

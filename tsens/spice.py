@@ -115,10 +115,10 @@ class Transient:
     LONGEST = 5e-3            # the transient's nominal end; every run stops before it
     MARK = "@@stopped"
 
-    def __init__(self, corner, label, code, temp=None, vdd=None, vref=None, probes=PROBES):
+    def __init__(self, corner, label, code, temp=None, vdd=None, vref=None, parts=False):
         self.corner = corner
         self.label = label
-        self.probes = probes
+        self.probes = PROBES + PART_PROBES if parts else PROBES
         self.supply = vdd if vdd is not None else corner.vdd
         self.code = code
         self.stop = None          # where the transient stands, s
@@ -133,7 +133,7 @@ class Transient:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True)
         self._send(["set mark=stopped", "set num_threads=1", "set filetype=binary",
-                    f"save {' '.join(probes)}"])
+                    f"save {' '.join(self.probes)}"])
 
     def _send(self, commands):
         """Send commands, then read ngspice's output up to a mark echoed after them."""
@@ -249,8 +249,7 @@ def measure(corner, codes, window, label, temp=None, vdd=None, vref=None, minimu
     With parts, each window also carries the split of its period
     (waveform.period_parts) as its attribute parts.
     """
-    probes = PROBES + PART_PROBES if parts else PROBES
-    with Transient(corner, label, codes[0], temp, vdd, vref, probes) as run:
+    with Transient(corner, label, codes[0], temp, vdd, vref, parts) as run:
         wave, spans = run.windows(codes, window)
     return read_windows(wave, spans, label, run.supply, minimum_periods, parts)
 

@@ -73,8 +73,8 @@ foreach temp_c $temperatures
   tran 5n 20u 0 50n
 
   * the second ramp, which ends by 16 us at slow_cold, 100 C: release at the
-  * fall of the one-shot's reset, mid-ramp
-  * slope and crossing of the reference pin
+  * fall of the one-shot's reset, mid-ramp slope and crossing of the
+  * reference pin
   let over = v(vcap)-v(vref)
   meas tran released when v(rst)=$&half fall=1
   meas tran low when v(vcap)=0.1 rise=2
