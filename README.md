@@ -44,7 +44,9 @@ wire loads, unless the row says model or RTL.
   commit cfe3736 (the same circuits, the model's earlier ramp bench) took
   36.5 minutes and 250 minutes of CPU, and gave the same figures except
   those of the model (model_agreement, quantization_step) and the logic
-  bench's counts.
+  bench's counts. The .ci/run of commit fe10ce6 (a refactor of the probe
+  list since da66784) gave every figure of the table again, alone on the
+  machine in 33.2 minutes and 227 minutes of CPU.
 - Mismatch at the corners: `make mismatch` at commit cfe3736 (seed 101),
   below the table.
 
