@@ -109,7 +109,8 @@ extra-noise:
 # the three corners, 10 samples each on a seed of their own, with the split
 # of each period into its parts; the reference detector's threshold at
 # slow_cold and fast_hot at both ends of the range; the comparator's offset
-# and delay from -40 to 100 C alone.
+# and delay from -40 to 100 C alone; V_A's settling at slow_cold, -40 C,
+# against the windows that open 90 us after EN.
 MISMATCH_SEED := 101
 MISMATCH_JOBS ?= 6
 mismatch:
@@ -119,6 +120,8 @@ mismatch:
 	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/detector
 	signoff sim $(CONFIG) compdrift --corner typical,slow_cold,fast_hot --samples 10 \
 	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/compdrift
+	signoff sim $(CONFIG) startup --corner slow_cold --at temp=-40 --samples 10 \
+	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/startup
 
 # The shortest benches at the crossings of the specification's ranges,
 # outside CI, without the mismatch samples of the rows that have them.

@@ -24,16 +24,16 @@ cout  fout  0     50f
 .control
 set num_threads=1
 save v(fout) v(xdut.va) v(vdd)
-tran 5n 270u 0 100n
+tran 5n 280u 0 100n
 
-* The window opens 80 us after EN and spans 20 periods counted on FOUT.
+* The window opens 90 us after EN and spans 20 periods counted on FOUT.
 * halves_pct, the change between its two halves, is judged by a row, so an
 * unsettled window fails the bench.
 meas tran vsupply find v(vdd) at=2u
 let half = vsupply/2
-meas tran t0 when v(fout)=$&half rise=1 td=83u
-meas tran tm when v(fout)=$&half rise=11 td=83u
-meas tran t1 when v(fout)=$&half rise=21 td=83u
+meas tran t0 when v(fout)=$&half rise=1 td=93u
+meas tran tm when v(fout)=$&half rise=11 td=93u
+meas tran t1 when v(fout)=$&half rise=21 td=93u
 meas tran va_start find v(xdut.va) at=t0
 meas tran va_end find v(xdut.va) at=t1
 let f_khz = 20/(t1-t0)/1000

@@ -24,15 +24,15 @@ cout  fout  0     50f
 .control
 set num_threads=1
 save v(fout) v(vdd) i(vdd)
-tran 5n 200u 0 100n
+tran 5n 210u 0 100n
 
 * average over 20 whole periods after the loop has settled
 * halves_pct compares the two halves of the window and is judged by a row.
 meas tran vsupply find v(vdd) at=2u
 let half = vsupply/2
-meas tran t0 when v(fout)=$&half rise=1 td=83u
-meas tran tm when v(fout)=$&half rise=11 td=83u
-meas tran t1 when v(fout)=$&half rise=21 td=83u
+meas tran t0 when v(fout)=$&half rise=1 td=93u
+meas tran tm when v(fout)=$&half rise=11 td=93u
+meas tran t1 when v(fout)=$&half rise=21 td=93u
 meas tran iavg avg i(vdd) from=t0 to=t1
 meas tran ifirst avg i(vdd) from=t0 to=tm
 meas tran isecond avg i(vdd) from=tm to=t1

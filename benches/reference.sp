@@ -10,14 +10,14 @@
 * detector must hold FOUT low and RST high; at 90 % of V_REF (0.36 V) the
 * converter must run at the frequency it has at V_REF, since the ramp, its
 * current and the threshold all scale with V_REF. The runs share one
-* mismatch draw. vs steps V_REF down by 10 % at 125 us, after the window at
+* mismatch draw. vs steps V_REF down by 10 % at 135 us, after the window at
 * V_REF, so one start-up serves both frequencies; in the first two runs the
 * step falls after their end.
 vdd   vdd   0     pwl(0 0 1u {vdd})
 ven   en0   0     pwl(0 0 3u 0 3.002u {vdd})
 ren   en0   en    1k
 vr    vr    vr1   0
-vs    vr1   0     pwl(0 0 125u 0 125.002u {-0.1*vref})
+vs    vr1   0     pwl(0 0 135u 0 135.002u {-0.1*vref})
 rr    vr    vref  20k
 vt6   t6    0     0
 vt5   t5    0     {vdd}
@@ -53,15 +53,15 @@ meas tran rst_min2 min v(xdut.rst) from=10u to=60u
 set fm2 = "$&fout_max2"
 set rm2 = "$&rst_min2"
 
-* 100 % of V_REF, then 90 %: four periods in the window that opens 80 us
-* after EN, which end by 123 us at slow_cold, 100 C (7.8 us a period), then
+* 100 % of V_REF, then 90 %: four periods in the window that opens 90 us
+* after EN, which end by 133 us at slow_cold, 100 C (7.8 us a period), then
 * four periods from 20 us after the step, when V_A has followed V_REF
 alter vr dc = $&refv
-tran 5n 195u 0 100n
-meas tran ta1 when v(fout)=$half/2 rise=1 td=83u
-meas tran tb1 when v(fout)=$half/2 rise=5 td=83u
-meas tran ta9 when v(fout)=$half/2 rise=1 td=145u
-meas tran tb9 when v(fout)=$half/2 rise=5 td=145u
+tran 5n 205u 0 100n
+meas tran ta1 when v(fout)=$half/2 rise=1 td=93u
+meas tran tb1 when v(fout)=$half/2 rise=5 td=93u
+meas tran ta9 when v(fout)=$half/2 rise=1 td=155u
+meas tran tb9 when v(fout)=$half/2 rise=5 td=155u
 let f9 = 4/(tb9-ta9)/1000
 set f9 = "$&f9"
 

@@ -21,39 +21,46 @@ xbu   nb    VX    VDD  VDD  sg13_lv_pmos w=66.8u  l=30u ng=167  ; 3.3 % spare at
 xbc   IOUT  VC    nb   VDD  sg13_lv_pmos w=66.8u  l=2u  ng=167
 
 * binary legs
-xu6   n6    VX    VDD  VDD  sg13_lv_pmos w=25.6u  l=30u ng=64
-xc6   d6    VC    n6   VDD  sg13_lv_pmos w=25.6u  l=2u  ng=64
-xu5   n5    VX    VDD  VDD  sg13_lv_pmos w=12.8u  l=30u ng=32
-xc5   d5    VC    n5   VDD  sg13_lv_pmos w=12.8u  l=2u  ng=32
-xu4   n4    VX    VDD  VDD  sg13_lv_pmos w=6.4u   l=30u ng=16
-xc4   d4    VC    n4   VDD  sg13_lv_pmos w=6.4u   l=2u  ng=16
-xu3   n3    VX    VDD  VDD  sg13_lv_pmos w=3.2u   l=30u ng=8
-xc3   d3    VC    n3   VDD  sg13_lv_pmos w=3.2u   l=2u  ng=8
-xu2   n2    VX    VDD  VDD  sg13_lv_pmos w=1.6u   l=30u ng=4
-xc2   d2    VC    n2   VDD  sg13_lv_pmos w=1.6u   l=2u  ng=4
-xu1   n1    VX    VDD  VDD  sg13_lv_pmos w=0.8u   l=30u ng=2
-xc1   d1    VC    n1   VDD  sg13_lv_pmos w=0.8u   l=2u  ng=2
-xu0   n0    VX    VDD  VDD  sg13_lv_pmos w=0.4u   l=30u ng=1
-xc0   d0    VC    n0   VDD  sg13_lv_pmos w=0.4u   l=2u  ng=1
-
-* steering switches
-* NMOS, because a PMOS with its source near the 0 V ramp start would be off.
-* A leg that is not selected runs into IDUMP, so its cascode never saturates
-* out and its drain never floats onto VCAP.
-xs6   d6    TRIM6  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u  ; shortest L leaks least at fast_hot
-xd6   d6    tb6    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xs5   d5    TRIM5  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
-xd5   d5    tb5    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xs4   d4    TRIM4  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
-xd4   d4    tb4    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xs3   d3    TRIM3  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
-xd3   d3    tb3    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xs2   d2    TRIM2  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
-xd2   d2    tb2    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xs1   d1    TRIM1  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
-xd1   d1    tb1    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xs0   d0    TRIM0  IOUT   VSS  sg13_lv_nmos w=0.3u l=0.13u
-xd0   d0    tb0    IDUMP  VSS  sg13_lv_nmos w=0.3u l=0.13u
+* Each leg is steered below its cascodes: a PMOS switch takes the unit's
+* drain to the output cascode, whose drain is always on IOUT, or to a dump
+* cascode on IDUMP. Every leg's cascode then loads IOUT whatever the code,
+* so the ramp's capacitance does not change with the trim, and the unit's
+* drain stays one cascode V_SG above VC either way.
+xu6   n6    VX    VDD  VDD  sg13_lv_pmos w=25.6u l=30u ng=64
+xs6   s6    tb6   n6   VDD  sg13_lv_pmos w=0.15u l=0.13u  ; narrowest: least leakage into the floating cascode source at fast_hot
+xd6   e6    TRIM6 n6   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc6   IOUT  VC    s6   VDD  sg13_lv_pmos w=25.6u l=2u  ng=64  ; output cascode, on IOUT at every code
+xe6   IDUMP VC    e6   VDD  sg13_lv_pmos w=25.6u l=2u  ng=64  ; dump cascode, the same unit
+xu5   n5    VX    VDD  VDD  sg13_lv_pmos w=12.8u l=30u ng=32
+xs5   s5    tb5   n5   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xd5   e5    TRIM5 n5   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc5   IOUT  VC    s5   VDD  sg13_lv_pmos w=12.8u l=2u  ng=32
+xe5   IDUMP VC    e5   VDD  sg13_lv_pmos w=12.8u l=2u  ng=32
+xu4   n4    VX    VDD  VDD  sg13_lv_pmos w=6.4u l=30u ng=16
+xs4   s4    tb4   n4   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xd4   e4    TRIM4 n4   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc4   IOUT  VC    s4   VDD  sg13_lv_pmos w=6.4u l=2u  ng=16
+xe4   IDUMP VC    e4   VDD  sg13_lv_pmos w=6.4u l=2u  ng=16
+xu3   n3    VX    VDD  VDD  sg13_lv_pmos w=3.2u l=30u ng=8
+xs3   s3    tb3   n3   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xd3   e3    TRIM3 n3   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc3   IOUT  VC    s3   VDD  sg13_lv_pmos w=3.2u l=2u  ng=8
+xe3   IDUMP VC    e3   VDD  sg13_lv_pmos w=3.2u l=2u  ng=8
+xu2   n2    VX    VDD  VDD  sg13_lv_pmos w=1.6u l=30u ng=4
+xs2   s2    tb2   n2   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xd2   e2    TRIM2 n2   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc2   IOUT  VC    s2   VDD  sg13_lv_pmos w=1.6u l=2u  ng=4
+xe2   IDUMP VC    e2   VDD  sg13_lv_pmos w=1.6u l=2u  ng=4
+xu1   n1    VX    VDD  VDD  sg13_lv_pmos w=0.8u l=30u ng=2
+xs1   s1    tb1   n1   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xd1   e1    TRIM1 n1   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc1   IOUT  VC    s1   VDD  sg13_lv_pmos w=0.8u l=2u  ng=2
+xe1   IDUMP VC    e1   VDD  sg13_lv_pmos w=0.8u l=2u  ng=2
+xu0   n0    VX    VDD  VDD  sg13_lv_pmos w=0.4u l=30u ng=1
+xs0   s0    tb0   n0   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xd0   e0    TRIM0 n0   VDD  sg13_lv_pmos w=0.15u l=0.13u
+xc0   IOUT  VC    s0   VDD  sg13_lv_pmos w=0.4u l=2u  ng=1
+xe0   IDUMP VC    e0   VDD  sg13_lv_pmos w=0.4u l=2u  ng=1
 
 * trim inverters
 xip6  tb6  TRIM6  VDD  VDD  sg13_lv_pmos w=0.3u l=1u      ; long PMOS, 0.1 nA off at fast_hot

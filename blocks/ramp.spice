@@ -4,10 +4,10 @@
 .subckt ramp VCAP RST VSS
 
 * timing capacitor, top plate on VCAP
-xc1  VCAP VSS  cap_cmim w=40u l=37.8u              ; 2.28 pF each, four give 9.10 pF
-xc2  VCAP VSS  cap_cmim w=40u l=37.8u
-xc3  VCAP VSS  cap_cmim w=40u l=37.8u
-xc4  VCAP VSS  cap_cmim w=40u l=37.8u
+xc1  VCAP VSS  cap_cmim w=40u l=37.42u             ; 2.25 pF each, four give 9.01 pF
+xc2  VCAP VSS  cap_cmim w=40u l=37.42u
+xc3  VCAP VSS  cap_cmim w=40u l=37.42u
+xc4  VCAP VSS  cap_cmim w=40u l=37.42u
 
 * reset switch
 * Two short devices in series: the stack cuts the off-current at fast_hot to

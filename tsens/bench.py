@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# bench.py  command benches: trim, tempco, supply, rejection, sweep
+# bench.py  command benches: trim, carry, tempco, supply, rejection, sweep
 # -----------------------------------------------------------------------------
 """Command benches of the converter, run by signoff at each corner.
 
@@ -93,6 +93,32 @@ def run_trim(corner):
     print_trim(result, window)
 
 
+CARRIES = (7, 15, 31, 63)
+
+
+def run_carry(corner):
+    """Trim step at each carry against one unit's step beside it.
+
+    The step from c to c + 1 at a carry is set against the mean of the steps
+    from c - 1 to c and from c + 1 to c + 2, each of one unit, all read in one
+    transient at 27 C.
+    """
+    codes = [code + offset for code in CARRIES for offset in (-1, 0, 1, 2)]
+    windows = spice.measure(corner, codes, FIT_WINDOW, "carry", temp=TRIM_TEMP, vdd=TRIM_VDD,
+                            minimum_periods=FIT_PERIODS)
+    f = {code: window.f_hz for code, window in zip(codes, windows)}
+    ratios = []
+    for code in CARRIES:
+        unit = (f[code] - f[code - 1] + f[code + 2] - f[code + 1]) / 2
+        ratio = (f[code + 1] - f[code]) / unit
+        figure(f"step_{code}_pct", 100 * (f[code + 1] / f[code] - 1))
+        figure(f"unit_{code}_pct", 100 * unit / f[code])
+        figure(f"ratio_{code}", ratio)
+        ratios.append(ratio)
+    figure("ratio_max", max(ratios))
+    figure("ratio_min", min(ratios))
+
+
 def at_temp(name, temp, unit):
     return f"{name}_{temp:+.0f}_{unit}".replace("+", "p").replace("-", "m")
 
@@ -177,7 +203,7 @@ def run_master(sweep, curve_file):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["trim", "tempco", "supply", "rejection", "sweep", "master"])
+    parser.add_argument("bench", choices=["trim", "carry", "tempco", "supply", "rejection", "sweep", "master"])
     parser.add_argument("--output", help="sweep: CSV file to write")
     parser.add_argument("--sweep", default="build/sweep.csv", help="master: sweep CSV to fit")
     parser.add_argument("--curve", default=str(readout.CURVE_FILE), help="master: curve file")
@@ -191,7 +217,7 @@ def main(argv=None):
         if arguments.bench == "sweep":
             run_sweep(corner, arguments.output)
         else:
-            {"trim": run_trim, "tempco": run_tempco, "supply": run_supply,
+            {"trim": run_trim, "carry": run_carry, "tempco": run_tempco, "supply": run_supply,
              "rejection": run_rejection}[arguments.bench](corner)
     except (spice.SimulationError, trim.TrimError, readout.ReadoutError) as error:
         print(f"{arguments.bench} failed: {error}", file=sys.stderr)

@@ -20,7 +20,7 @@ from tsens.waveform import WaveformError, frequency, period_parts, read_raw, set
 ROOT = Path(__file__).resolve().parent.parent
 POWER_UP = 1e-6           # supply ramp from 0 V, so every latch starts resolved
 ENABLE_AT = 3e-6          # EN rises after the disabled state has settled
-SETTLE = 80e-6            # V_A within 0.01 % of its end value (row loop_settled_fine)
+SETTLE = 90e-6            # V_A within 0.01 % of its end value (row loop_settled_fine)
 GAP = 16e-6               # after a TRIM change: V_A recovers from the leg switching
 BITS = 7
 PROBES = ("v(fout)", "v(xdut.va)")
