@@ -744,6 +744,9 @@ def spine_order(rows, host, extra):
     return spine_x
 
 
+QUIET = ("VG", "xvtoi_n1", "xvtoi_ncz")
+
+
 def assign_tracks(stubs, base, upper=()):
     """Give a channel its tracks, one net to a track where their spans overlap.
 
@@ -762,12 +765,20 @@ def assign_tracks(stubs, base, upper=()):
     switching = {net for net in spans if net.startswith(("TRIM", "xmirror_tb")) or net in ("EN", "ENB")}
     guard = ("VSS",) + (None,) * CLEARANCE + ("IOUT",) + (None,) * CLEARANCE + ("VDD",) if "IOUT" in spans else ("VSS", "VDD")
     guard = [net for net in guard if net is None or net in spans]
+    # The OTA's high-impedance nodes take tracks of their own with an empty
+    # track on either side, above the shared ones.
+    quiet = [None]
+    for net in QUIET:
+        if net in spans and net not in upper:
+            quiet += [net, None]
+    quiet = quiet if len(quiet) > 1 else []
     ends, track = [], {}
-    zones = [switching - set(upper), guard, set(spans) - switching - set(guard) - set(upper), set(upper) - set(guard)]
+    zones = [switching - set(upper), guard, set(spans) - switching - set(guard) - set(upper) - set(quiet),
+             quiet, set(upper) - set(guard) - set(quiet)]
     for zone in zones:
         first = len(ends)
-        if zone is guard:
-            for net in guard:
+        if zone is guard or zone is quiet:
+            for net in zone:
                 ends.append(None)
                 if net:
                     track[net] = base + TRACK * (len(ends) - 1) + 0.2
