@@ -16,6 +16,15 @@ made it. The runs are identified by commit:
 
    * - Run
      - What was run
+   * - CI 72bcbcb
+     - .ci/run on a clean clone of main at commit 72bcbcb, with an empty
+       HOME, 2026-12-25: SIGNOFF PASS on signoff/tsens.toml and
+       signoff/igen.toml, 53.9 minutes of wall time and 338 of CPU, on the
+       redrawn igen (97,024 µm²) with its legs steered below their
+       cascodes. The README's table of results, the paragraph on the trim in
+       section 4, section 10 and the curves drawn from doc/results are
+       from this run; the figures of this datasheet that name CI da66784
+       are of the first drawing of igen and have not been rewritten
    * - CI da66784
      - .ci/run on a clean clone of main at commit da66784, with an empty
        HOME: ``signoff run`` of signoff/tsens.toml and signoff/igen.toml,
@@ -41,7 +50,7 @@ made it. The runs are identified by commit:
 
 A V-to-I loop forces the reference V_REF across an rsil resistor R, whose
 coefficient is near +0.3 %/K. A cascoded PMOS mirror copies (167 + code)/576
-of that current into a 9.10 pF cap_cmim timing capacitor. A PMOS-input
+of that current into a 9.01 pF cap_cmim timing capacitor. A PMOS-input
 comparator compares the ramp with the same V_REF node, and a one-shot, timed
 by a copy of the loop current on a small capacitor charged to V_REF, empties
 the timing capacitor and emits one FOUT pulse. The period is
@@ -350,18 +359,20 @@ counter's rows, are listed below in the same way.
      - CI da66784
 
 The untrimmed figures and the trim are reported without a limit. Over the
-corners at 27 °C the untrimmed frequency at code 58 is 160.57 kHz
-(slow_cold), 199.915 kHz (typical) and 255.95 kHz (fast_hot), and the trim
-picks codes 118, 58 and 6 with residuals of +0.133, -0.043 and +0.075 %
-(CI da66784). Over 20 mismatch samples at typical the untrimmed frequency
-spans 199.16 to 201.33 kHz. Codes 0 and 127 leave at least 3.16 % of range
-beyond the trimmed frequency at every corner (trim_spare, slow_cold), and
-the largest code step is 0.554 % (trim_step, fast_hot). The drawn igen has
-a bounding box of 534,894 µm².
+corners at 27 °C the untrimmed frequency at code 58 is 160.74 kHz
+(slow_cold), 199.952 kHz (typical) and 255.74 kHz (fast_hot), and the trim
+picks codes 117, 58 and 6 with residuals of -0.011, -0.022 and -0.215 %
+(CI 72bcbcb). Over 20 mismatch samples at typical the untrimmed frequency
+spans 198.83 to 200.87 kHz. Codes 0 and 127 leave at least 3.52 % of range
+beyond the trimmed frequency at every corner (trim_spare, slow_cold), the
+largest code step is 0.543 % (trim_step, fast_hot), and the step at a
+carry of the code is at most 1.067 times one unit's step (trim_carry,
+fast_hot, carry 63). The drawn igen has a bounding box of 97,024 µm².
 
 The datasheet's curves of frequency and error against temperature at the
-three corners are drawn from CI da66784, and the mismatch curves from
-mismatch cfe3736 (``make results`` and ``make figures``).
+three corners are drawn from CI 72bcbcb, and the mismatch curves from
+mismatch cfe3736, on the first drawing of igen (``make results`` and
+``make figures``).
 
 .. image:: figures/frequency_corners.png
 .. image:: figures/error_corners.png
@@ -652,13 +663,18 @@ count sigma of 0.17 is about 0.014 °C at 27 °C.
 10 Layout
 ---------
 
-igen is drawn by layout/igen.py from the kit's device cells. The mirror's
-986 units of 0.4 by 30 µm sit in 62 rows of 16 between dummy fingers, the
-rows of each group alternating about the centre, the OTA's input pair and
-loads are interdigitated, and rsil is 80 serial segments. The bounding box
-is 624.8 by 856.1 µm. DRC in the kit's KLayout deck shows no violation
-(antenna and density rules not run), and LVS matches 92 devices and
-16 ports (CI da66784, signoff/igen.toml, SIGNOFF PASS).
+igen is drawn by layout/igen.py from the kit's device cells in a bounding
+box of 791.9 by 122.5 µm (97,024 µm²). The mirror's 986 units of 0.4 by
+30 µm sit in 58 rows of 17, in pairs of rows that share their gate poly,
+with a dummy finger at both ends of every row and a dummy pair above and
+below; each group's rows are spread about the centre. Each full row's 17
+cascodes sit at its right end. The OTA's input pair and loads are
+interdigitated, rsil is 93 serial segments in a column beside the array,
+and the Miller and V_REF capacitors lie over the array. IOUT, VG, the
+OTA's first-stage output and the Miller capacitor's lower plate run on
+channel tracks of their own. DRC in the kit's KLayout deck shows no
+violation (antenna and density rules not run), and LVS matches 99 devices
+and 16 ports (CI 72bcbcb, signoff/igen.toml, SIGNOFF PASS).
 
 .. image:: figures/igen_layout.png
 
@@ -671,6 +687,11 @@ The following are not verified, or only in part:
 * Only igen is drawn. ramp, comp and oneshot are simulated from their
   schematics with estimated wire loads, and the macro's top level is not
   drawn.
+* igen's pass device is drawn in the device rows below the unit array,
+  not beside the master's rows.
+* make mismatch has not been run on the redrawn igen; its figures in this
+  datasheet are of the first drawing (mismatch cfe3736). V_A's settling
+  over 10 samples at slow_cold, -40 °C was run on the redrawn igen.
 * The temperature error over mismatch on the extracted core was run on
   10 samples a corner at typical, slow_cold and fast_hot (mismatch
   cfe3736), outside CI, since a temperature run takes some 900 s of CPU a

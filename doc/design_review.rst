@@ -54,7 +54,8 @@ The first review found seven serious and ten minor faults.
      - Frequency windows opened before the loop had settled read low alike at
        every code.
      - serious
-     - Windows open 80 us after EN, when V_A is within 0.01 % at every corner,
+     - Windows open 90 us after EN, when V_A is within 0.01 % at every corner
+       (80 us until the current generator was redrawn, design failures 5.14),
        and each window's two halves must agree within 0.01 %.
      - half-window figures of every frequency bench, which fail the run
    * - S6
@@ -371,11 +372,11 @@ L4 was taken into the counter and the trim. Both are listed below.
 -------------------------------------------
 
 The macro as built, with every row met and signed off, was read again as a
-tag designer would place it. Two of its findings were taken here: B6, the
-temperature error over mismatch at the corners, and B2, the reference
-detector. The rest (the current generator's area, its trim steps at the
-carries, the blocks still drawn only as schematics) are open; the undrawn
-blocks and the macro are listed in signoff/pending.
+tag designer would place it. Four of its findings were taken here: B6, the
+temperature error over mismatch at the corners, B2, the reference
+detector, B1, the current generator's area, and B7, its trim steps at the
+carries. The blocks still drawn only as schematics and the macro are open
+and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +444,38 @@ blocks and the macro are listed in signoff/pending.
        0 and 0.2 V; the frequency at 0.36 V within 0.172 % of that at
        0.4 V.
        tests/test_counts.py, a count file whose converter stopped part way.
+   * - B1
+     - igen was 624.8 by 856.1 µm (534,894 µm²) for about 29,000 µm² of
+       devices. Each row of 16 mirror units, 0.4 µm of active, had its own
+       tap, buses and channel, some 11 µm of height, and rsil was folded at
+       a 2 µm pitch.
+     - serious
+     - The units sit in pairs of rows that share their gate poly and a
+       source bus with the next pair, 17 units a row with each full row's
+       cascodes at its right end; rsil is folded at 0.8 µm in a column
+       beside the array; the MIM capacitors lie over the array; the other
+       devices' channels share tracks, with IOUT and the OTA's
+       high-impedance nodes on tracks of their own (design failures 5.12,
+       5.13 and 5.15). A squarer unit of the same gate area was not taken,
+       since its lower V_SG leaves the master's cascode no headroom at
+       fast_hot, 100 °C.
+     - igen_area_max in the .ci/run of commit 72bcbcb: 97,024 µm²
+       (791.9 by 122.5 µm), at most 100,000; the aim of 60,000 µm² was not
+       reached. DRC clean and LVS matched in the same run.
+   * - B7
+     - A leg's switched drain joined VCAP only while the leg was on, so
+       VCAP's load changed with the code. The carry bench on that circuit
+       and layout (commit 4778d97, scratch runs) gave steps at the carries
+       7, 15, 31 and 63 of 1.38, 1.52, 1.71 and 2.01 times one unit's step
+       at typical and 1.42 to 2.11 at fast_hot.
+     - serious
+     - Every leg is steered below its cascodes, into an output cascode whose
+       drain is always on IOUT or a dump cascode of the same size, through
+       PMOS switches of 0.15u/0.13u (design failures 5.10 and 5.11). A
+       carry bench reads the four carries in one transient at typical and
+       fast_hot, with a project row on the largest ratio.
+     - trim_carry in the .ci/run of commit 72bcbcb: 1.020, 1.025, 1.003
+       and 1.065 at carries 7, 15, 31 and 63 at typical, 1.012, 1.026,
+       1.002 and 1.067 at fast_hot (at most 1.2); the mirror bench over
+       20 samples at typical (scratch run): base-to-master sigma 0.114 %,
+       largest step 1.22 LSB.

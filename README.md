@@ -37,54 +37,52 @@ Every figure is from transistors, with igen simulated from its extracted
 layout and ramp, comp and oneshot from their schematics with estimated
 wire loads, unless the row says model or RTL.
 
-- Worst (where): `.ci/run` of commit da66784 on a clean clone, with an
+- Worst (where): `.ci/run` of commit 72bcbcb on a clean clone, with an
   empty HOME: SIGNOFF PASS on signoff/tsens.toml and signoff/igen.toml,
-  37.0 minutes of wall time and 238 minutes of CPU, its first 13 minutes
-  beside the end of make mismatch. Alone on the machine, the .ci/run of
-  commit cfe3736 (the same circuits, the model's earlier ramp bench) took
-  36.5 minutes and 250 minutes of CPU, and gave the same figures except
-  those of the model (model_agreement, quantization_step) and the logic
-  bench's counts. The .ci/run of commit fe10ce6 (a refactor of the probe
-  list since da66784) gave every figure of the table again, alone on the
-  machine in 33.2 minutes and 227 minutes of CPU.
+  53.9 minutes of wall time and 338 minutes of CPU, its middle ten
+  minutes beside two osc runs and a start-up run of 10 samples. This is
+  over the 45 minutes that CI must stay under; the carry bench, whose row
+  starts late, and the longer windows added most of it.
 - Mismatch at the corners: `make mismatch` at commit cfe3736 (seed 101),
-  below the table.
+  on the first drawing of igen, below the table; not yet run on the
+  redrawn igen.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| temperature_error | ≤ 2.5 °C | 0.284 °C (slow_cold); 0.022 (typical) to 0.284 | met |
-| frequency_trimmed | 199.4 to 200.6 kHz | 200.265 kHz (slow_cold, code 118); 199.91 to 200.27 | met |
-| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.608 kHz (typical, sample 6); 199.61 to 200.26 over 20 samples | met |
-| supply_change | ≤ 0.4 % | 0.1295 % (slow_cold); 0.082 to 0.130 | met |
-| power | ≤ 15 µW | 7.21 µW (typical, 1.2 V, 27 °C) | met |
-| disabled_current | ≤ 100 nA | 68.2 nA (fast_hot, 1.32 V, 100 °C, worst of codes 0, 58 and 127) | met |
-| oscillation_typical | 194 to 206 kHz | 199.91 kHz (typical, 27 °C) | met |
-| oscillation_corners | 115 to 350 kHz | 131.2 kHz (slow_cold, 100 °C); 131.2 to 321.8 | met |
-| loop_phase_margin | ≥ 50° | 60.25° (fast_hot, 100 °C); 60.25 to 98.92 | met |
-| loop_startup, igen_startup | ≤ 100 µs | 58.0 µs (slow_cold, −40 °C); 22.2 to 58.0 | met |
-| quantization_step (model) | ≤ 0.2 °C | 0.125 °C (fast_hot, at 100 °C); 0.1251 to 0.1252 | met |
-| model_agreement (model against transistors, 27 °C) | ≤ 1 % | 0.0115 % (fast_hot); 0.0002 (typical) to 0.0115 | met |
+| temperature_error | ≤ 2.5 °C | 0.637 °C (slow_cold, at 100 °C); 0.035 (typical) to 0.637 | met |
+| frequency_trimmed | 199.4 to 200.6 kHz | 199.57 kHz (fast_hot, code 6); 199.57 to 199.98 | met |
+| frequency_trimmed_mismatch | 199.4 to 200.6 kHz | 199.607 kHz (typical, sample 13); 199.61 to 200.39 over 20 samples | met |
+| supply_change | ≤ 0.4 % | 0.1452 % (slow_cold); 0.093 to 0.145 | met |
+| power | ≤ 15 µW | 7.23 µW (typical, 1.2 V, 27 °C) | met |
+| disabled_current | ≤ 100 nA | 67.95 nA (fast_hot, 1.32 V, 100 °C, worst of codes 0, 58 and 127) | met |
+| oscillation_typical | 194 to 206 kHz | 199.95 kHz (typical, 27 °C) | met |
+| oscillation_corners | 115 to 350 kHz | 131.45 kHz (slow_cold, 100 °C); 131.45 to 321.5 | met |
+| loop_phase_margin | ≥ 50° | 57.99° (fast_hot, 100 °C); 57.99 to 99.52 | met |
+| loop_startup, igen_startup | ≤ 100 µs | 58.4 µs (slow_cold, −40 °C); 22.0 to 58.4 | met |
+| quantization_step (model) | ≤ 0.2 °C | 0.128 °C (slow_cold, at 100 °C); 0.1274 to 0.1276 | met |
+| model_agreement (model against transistors, 27 °C) | ≤ 1 % | 0.0149 % (fast_hot); 0.0075 to 0.0149 | met |
 | counter_bench_failures, counter_unknown_outputs (Icarus) | 0 | 0 and 0 | met |
 | counter_setup_slack, counter_hold_slack (routed, slow and fast, 5 % derate) | ≥ 0 ns | 414.62 ns and 0.1166 ns | met |
 | counter_route_violations | 0 | 0 | met |
-| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | +0.012 count | met |
+| counter_cosim (project row: tcount on the transistor converter, 192 cycles) | ±1 count | +0.008 count | met |
 | reference_missing_fout, reference_sag_fout (project rows: V_REF 0 and 0.2 V) | ≤ 100 mV | 0.00084 mV (fast_hot, 100 °C) | met |
 | reference_missing_rst, reference_sag_rst (project rows) | ≥ 970 mV | 1080 mV (slow_cold, at its 1.08 V supply) | met |
-| reference_low_frequency (project row: V_REF 0.36 V against 0.4 V) | ±0.3 % | −0.172 % (typical, −40 °C); −0.172 to −0.135 | met |
+| reference_low_frequency (project row: V_REF 0.36 V against 0.4 V) | ±0.3 % | −0.179 % (typical, −40 °C); −0.179 to −0.136 | met |
 | reference_threshold (project row: detector threshold) | 220 to 340 mV | 249.25 mV (slow_cold, −40 °C); 249.3 to 303.8 | met |
-| loop_headroom (project row) | ≥ 80 mV | 99.9 mV (slow_cold, −40 °C) | met |
-| loop_settled_fine (project row) | ≤ 80 µs | 78.06 µs (slow_cold, −40 °C); 32.3 to 78.1 | met |
-| trim_spare (project row) | ≥ 3 % | 3.158 % (slow_cold, code 118); 3.59 % at fast_hot (code 6) | met |
-| trim_step (project row) | ≤ 0.58 % | 0.554 % (fast_hot); 0.335 to 0.554 | met |
+| loop_headroom (project row) | ≥ 80 mV | 101.3 mV (slow_cold, −40 °C) | met |
+| loop_settled_fine (project row; windows open 90 µs after EN) | ≤ 90 µs | 78.25 µs (slow_cold, −40 °C); 31.8 to 78.2; 77.3 to 79.4 µs over 10 samples (make mismatch, startup) | met |
+| trim_spare (project row) | ≥ 3 % | 3.521 % (slow_cold, code 117); 3.59 % at fast_hot (code 6) | met |
+| trim_step (project row) | ≤ 0.58 % | 0.543 % (fast_hot); 0.326 to 0.543 | met |
 | comp_edge (project row) | ≤ 5 ns | 0.6 ns (slow_cold, 100 °C) | met |
-| reset_empty (project row) | ≤ 5 mV | 1.08 mV (slow_cold, −40 °C) | met |
-| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | 0.00016 % (fast_hot, −40 °C) | met |
-| temperature_error_stretch | ≤ 1.0 °C | 0.284 °C (slow_cold) | met |
-| power_stretch | ≤ 6 µW | 7.21 µW (typical) | missed, pending |
-| untrimmed_frequency | reported | 199.915 kHz (typical, 27 °C); 160.57 to 255.95 over the corners | measured |
-| untrimmed_frequency_mismatch | reported | 199.16 to 201.33 kHz over 20 samples | measured |
-| trim_code, trim_residual | reported | codes 118, 58 and 6 (slow_cold, typical, fast_hot); −0.043 to +0.133 % | measured |
-| core_area, igen_area | reported | 534,894 µm² (the bounding box of igen) | measured |
+| reset_empty (project row) | ≤ 5 mV | 1.02 mV (slow_cold, −40 °C) | met |
+| osc_settled, osc_settled_typical, power_settled (project rows) | ±0.01 % | −0.00048 % (fast_hot, −40 °C) | met |
+| temperature_error_stretch | ≤ 1.0 °C | 0.637 °C (slow_cold) | met |
+| power_stretch | ≤ 6 µW | 7.23 µW (typical) | missed, pending |
+| untrimmed_frequency | reported | 199.952 kHz (typical, 27 °C); 160.74 to 255.74 over the corners | measured |
+| untrimmed_frequency_mismatch | reported | 198.83 to 200.87 kHz over 20 samples | measured |
+| trim_code, trim_residual | reported | codes 117, 58 and 6 (slow_cold, typical, fast_hot); −0.215 to −0.011 % | measured |
+| trim_carry (project row: step at a carry over one unit's step) | ≤ 1.2 | 1.067 (fast_hot, carry 63); 1.002 to 1.067 at typical and fast_hot | met |
+| igen_area_max (project row); core_area, igen_area | ≤ 100,000 µm²; reported | 97,024 µm² (the bounding box of igen) | met |
 
 The power_stretch row is missed and listed in signoff/pending, with the
 undrawn ramp, comparator, one-shot and macro. The planted faults (the
@@ -101,32 +99,34 @@ the VCAP leakage.
 igen, the OTA with its bias, the pass device, rsil and the trimmed mirror,
 is drawn by layout/igen.py from the kit's device cells, and every converter
 row runs on its extracted netlist. The figures below are from
-`make extracted` and `signoff run signoff/igen.toml` in the CI run at commit
-c0dcfd3 (SIGNOFF PASS); igen's layout and circuit have not changed since.
+`make extracted` and `signoff run signoff/igen.toml` in the .ci/run of
+commit 72bcbcb (SIGNOFF PASS).
 
 | Item | Value |
 |---|---|
-| Bounding box | 624.8 × 856.1 µm, 534,894 µm² (rows igen_area and core_area, reported) |
-| Drawn devices | 2,246 MOS fingers, 80 rsil segments, 5 rhigh, 2 cap_cmim; LVS matches 92 devices and 16 ports (the .ci/run of commit da66784) |
-| Mirror array | 986 units of 0.4u/30u in 62 rows of 16 between dummy fingers, with a dummy row above and below; the rows of each group alternate about the centre, and the remainders share three mixed rows in the middle |
-| Cascodes | 970 fingers of 0.4u/2u; each binary leg's cascode beside its steering switches and inverter |
-| OTA | input pair and loads interdigitated finger by finger (ABBA) |
-| Pass device and rsil | the pass device is drawn in the OTA's device row, not beside the master, whose 576 units are spread over 36 rows of the array; rsil is 80 serial segments of the kit's cell, 177.455 um each |
+| Bounding box | 791.9 × 122.5 µm, 97,024 µm² (project row igen_area_max, at most 100,000; rows igen_area and core_area, reported) |
+| Drawn devices | 2,408 MOS fingers, 93 rsil segments, 5 rhigh, 2 cap_cmim; LVS matches 99 devices and 16 ports |
+| Mirror array | 986 units of 0.4u/30u in 58 rows of 17, in pairs of rows that share their gate poly, with a dummy finger at both ends of every row and a dummy pair above and below; each group's rows are spread about the centre, and seven mixed rows hold two groups each |
+| Cascodes | 0.4u/2u fingers, one a unit: each full row's 17 at its right end; the legs' output and dump cascodes beside their PMOS switches in the device rows |
+| OTA | input pair and loads interdigitated finger by finger (ABBA); VG, the first stage's output and the Miller plate on channel tracks of their own |
+| Pass device and rsil | the pass device is drawn in the device rows, not beside the master's rows; rsil is 93 serial segments at 0.8 µm pitch in a column beside the array |
+| Capacitors | the Miller and V_REF capacitors over the unit array |
+| IOUT | 227 fF of wiring, on a track of its own with two empty tracks and a supply on either side |
 | DRC | no violation in the kit's KLayout deck (antenna and density rules not run) |
-| Extracted netlist | Magic, capacitance only: the fingers of each group joined into one fingered device (84 MOS), the 80 rsil segments into one device of the same resistance, 17.3 pF of wiring capacitance |
-| CPU of one converter run | osc deck cut at 120 us, typical, 27 C: 48.5 s on the schematic, 54.0 s on the extracted core (1.11 times) |
+| Extracted netlist | Magic, capacitance only: the fingers of each group joined into one fingered device (91 MOS), the rsil segments into one device of the same resistance, 12.4 pF of wiring capacitance |
+| CPU of one converter run | osc deck (280 µs), typical, 27 °C, user time of signoff sim beside a .ci/run: 217 s on the schematic, 235 s on the extracted core (1.08 times) |
 
-Magic writes every finger as a device of its own. Simulated that way, the
-same run was stopped unfinished after 526 s. Wider unit fingers were not taken,
-because the 0.4 um unit carries 29 % more current per width than a
-6.4 um finger, a ratio that moves with every corner (design
-failures 5.1 and 5.2). The ramp was re-centred from 9.36 to 9.14 pF for
-the drawn wiring on IOUT and IBO (design failures 5.3), and later to
-9.10 pF for the resized comparator and the shorter one-shot pulse (design
-failures 4.6 and 4.8); the master curve is fitted to the typical sweep on
-the extracted core.
+The first dense drawing loaded IOUT with 599 fF and the OTA's output with
+363 fF on shared tracks, which slowed the converter by 5.3 % and cost the
+loop 11 degrees of phase margin at fast_hot (design failures 5.13 and
+5.15). The ramp is 9.01 pF, re-centred for IOUT's wiring; the master curve
+and the model's parameters are fitted on the redrawn core.
 
 ### Mismatch at the corners
+
+`make mismatch` has not yet been run on the redrawn current generator
+(commit 72bcbcb). The figures below are of the circuits and the first
+drawing of commit cfe3736.
 
 `make mismatch` (seed 101, 10 samples a corner, the extracted core) at
 commit cfe3736, the final circuits, against the same run at commit
@@ -184,12 +184,12 @@ The real-number model (model/tsens_model.sv) takes its parameters from
 block benches at each corner, and the counter tcount (rtl/tcount.sv) is
 checked around it in Icarus, in ngspice's d_cosim on the transistor
 converter, and through the kit's OpenROAD flow. Their figures are from the
-.ci/run of commit da66784, and the datasheet gives them in full.
+.ci/run of commit 72bcbcb, and the datasheet gives them in full.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| model against transistors at 27 °C | 0.0002 % | 0.0080 % | 0.0115 % |
-| quantization step, worst from −40 to 100 °C | 0.1251 °C | 0.1251 °C | 0.1252 °C |
+| model against transistors at 27 °C | 0.0075 % | 0.0145 % | 0.0149 % |
+| quantization step, worst from −40 to 100 °C | 0.1274 °C | 0.1276 °C | 0.1275 °C |
 
 The flow places 353 standard cells on a die of 24,361 µm². The logic
 bench checks 25 windows with no failure, and the reset test finds no X or
