@@ -79,7 +79,7 @@ xip0  tb0  TRIM0  VDD  VDD  sg13_lv_pmos w=0.3u l=1u
 xin0  tb0  TRIM0  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * dump load
-xdl   IDUMP IDUMP VSS  VSS  sg13_lv_nmos w=2u l=1u        ; 0.2 V at 0.2 uA, near mid-ramp
+xdl   IDUMP IDUMP VSS  VSS  sg13_lv_nmos w=2u l=1u        ; 0.2 V at 0.2 uA, far below the dump cascodes' sources
 
 * cascode bias
 * The feed leg has no cascode, so VC comes up from the master's gate alone

@@ -89,10 +89,10 @@ undrawn ramp, comparator, one-shot and macro. The planted faults (the
 Miller resistor, a timing capacitor, a counter window one cycle short,
 and a gate contact in igen's layout) are each caught by their row or check.
 The extras, which carry no row (`make extras`), ran in the same .ci/run:
-V_REF ±5 % moves f by 0.157 % at typical (rejection), the comparator and
-V_A noise give a period jitter of 13.7 ns and a count sigma of 0.17
-(noise), and the datasheet quotes them with the mirror over mismatch and
-the VCAP leakage.
+V_REF ±5 % moves f by 0.165 % at typical (rejection), the comparator and
+V_A noise give a period jitter of 12.7 ns and a count sigma of 0.16
+(noise). The datasheet quotes those of CI da66784, with the mirror over
+mismatch and the VCAP leakage.
 
 ### Drawn current generator
 
