@@ -152,7 +152,7 @@ The macro's pins are listed below. Digital pins are CMOS levels of VDD.
      - trim code, static during a conversion
    * - FOUT
      - output
-     - one pulse a period, 95 to 230 ns wide over the three corners and
+     - one pulse a period, 115 to 270 ns wide over the three corners and
        -40 to 100 °C (the one-shot's pulse in the model's parameter files,
        make params of 2026-12-25),
        drives 50 fF
@@ -219,10 +219,10 @@ one-point trim at 27 °C, at 1.2 V.
      - Run
    * - Temperature error, -40 to 100 °C
      - ±2.5 °C
-     - 0.284 °C (slow_cold)
-     - 0.022 °C
+     - 0.637 °C (slow_cold, at 100 °C)
+     - 0.035 °C
      - extracted
-     - CI da66784
+     - CI 72bcbcb
    * - Temperature error over mismatch, -40 to 100 °C
      - ±2.5 °C
      - 0.552 °C (slow_cold, 100 °C); mean plus three sigma 0.69, 0.96 and 0.93 °C at typical, slow_cold and fast_hot
@@ -231,10 +231,10 @@ one-point trim at 27 °C, at 1.2 V.
      - mismatch cfe3736
    * - Frequency at 27 °C after trim
      - 199.4 to 200.6 kHz
-     - 200.265 kHz (slow_cold, code 118)
-     - 199.915 kHz (code 58)
+     - 199.57 kHz (fast_hot, code 6)
+     - 199.957 kHz (code 58)
      - extracted
-     - CI da66784
+     - CI 72bcbcb
    * - Frequency at 27 °C after trim, mismatch
      - 199.4 to 200.6 kHz
      - 199.608 kHz (typical, sample 6); 199.61 to 200.26 over 20 samples
@@ -243,10 +243,10 @@ one-point trim at 27 °C, at 1.2 V.
      - CI da66784
    * - Frequency change, 1.08 to 1.32 V, 27 °C
      - ≤ 0.4 %
-     - 0.130 % (slow_cold)
-     - 0.082 to 0.130 % over the corners
+     - 0.1452 % (slow_cold)
+     - 0.093 to 0.145 % over the corners
      - extracted
-     - CI da66784
+     - CI 72bcbcb
    * - Supply power, enabled
      - ≤ 15 µW
      -
@@ -267,16 +267,16 @@ one-point trim at 27 °C, at 1.2 V.
      - CI da66784
    * - Model against transistors, 27 °C
      - within 1 %
-     - 0.0115 % (fast_hot)
-     - 0.0002 %
+     - 0.0149 % (fast_hot)
+     - 0.0075 %
      - model, extracted
-     - CI da66784
+     - CI 72bcbcb
    * - Temperature error, stretch
      - ±1.0 °C
-     - 0.284 °C (slow_cold)
-     - 0.022 °C
+     - 0.637 °C (slow_cold, at 100 °C)
+     - 0.035 °C
      - extracted
-     - CI da66784
+     - CI 72bcbcb
    * - Supply power, stretch
      - ≤ 6 µW
      - missed: 7.21 µW
@@ -422,10 +422,10 @@ A count is turned into temperature by ``python -m tsens.counts read FILE
 the count to N is looked up on the master curve, the frequency ratio
 against temperature of the typical sweep on the extracted core normalised
 at 27 °C. A count is refused with an error when it is 0, when OVERFLOW is
-set, when its ratio to N lies outside the master curve (0.7740 to 1.2436),
-or when it lies outside 2,934 to 5,539, the counts of the slowest corner at
-100 °C and the fastest at -40 °C with 10 % to spare (CI c0dcfd3). The ratio check refuses
-first for stored readings near 4,000, so a count below about 3,216 or above
+set, when N divided by the count (the period ratio) lies outside the master
+curve's range, 0.7740 to 1.2423, or when it lies outside 2,934 to 5,539,
+the counts of the slowest corner at 100 °C and the fastest at -40 °C with 10 % to spare (CI c0dcfd3). The ratio check refuses
+first for stored readings near 4,000, so a count below about 3,220 or above
 about 5,168 is refused as off the master curve.
 
 One count at the trimmed frequency is 0.025 % of f. The quantization step,

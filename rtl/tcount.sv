@@ -20,7 +20,7 @@ module tcount #(
   localparam int WIDTH = $clog2(SETTLE > WINDOW ? SETTLE : WINDOW);
 
   // FOUT domain
-  // FOUT pulses are 143 to 348 ns wide (the one-shot's pulse in the model's
+  // FOUT pulses are 115 to 270 ns wide (the one-shot's pulse in the model's
   // parameter files of the three corners), shorter than a CLK period, so
   // each one toggles a flip-flop and CLK counts the toggles.
   logic toggle;

@@ -175,7 +175,7 @@ The design values that the trim and the readout use are these.
 | Master | 576 units of 0.4u/30u at 3.5 nA |
 | Timing capacitor | 9.10 pF of cap_cmim, re-centred for the drawn wiring, the comparator's delay and the one-shot's 40 fF |
 | R | rsil 0.5u x 14.3 mm, 200 kohm, drawn as 80 serial segments |
-| Reset pulse | 151 ns at typical, 27 C, 95 to 230 ns over the corners and temperatures, ratiometric (the model's parameter files, make params of 2026-12-25) |
+| Reset pulse | 180 ns at typical, 27 C, 115 to 270 ns over the corners and temperatures, ratiometric (the model's parameter files, make params of 2026-12-25) |
 | Supply current by block | OTA with its bias branch 1.13 uA (loop bench at commit f462d7a), comparator with its bias leg 1.28 uA at -40 C and 0.84 uA at 100 C (comp bench, typical, 2026-12-24), reference detector about 0.28 uA (detector bench, typical, 27 C); the rest of the 6.01 uA of the power row (7.21 uW, the .ci/run of commit da66784) is the mirror with the master and charging current and the one-shot |
 
 ### Model and counter
